@@ -1,0 +1,92 @@
+.subckt cg_inv a y vdd vss wn=0.5u wp=1u l=0.13u
+xmn y a vss vss sg13_lv_nmos w={wn} l={l} ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xmp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+.ends cg_inv
+
+.subckt cg_nand2 a b y vdd vss wn=1u wp=1u
+xmna y a mid vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xmnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+.ends cg_nand2
+
+.subckt cg_nor2 a b y vdd vss wn=0.5u wp=2u
+xmna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xmnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*(wn+0.34e-6)} pd={2*(wn+0.34e-6)}
+xmpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+xmpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
+.ends cg_nor2
+
+* long-channel inverter pair, about 0.1 ns a stage at typical
+.subckt cg_slow a y vdd vss
+x1 a n1 vdd vss cg_inv wn=0.3u wp=0.6u l=0.8u
+x2 n1 y vdd vss cg_inv wn=0.3u wp=0.6u l=0.8u
+.ends cg_slow
+
+.subckt clockgen clk done strobe strobeb p1b p2b p1e p1eb p1s p1sb dclk vdd vss
+* INPUT BUFFER
+xckb clk ckb vdd vss cg_inv wn=1u wp=2u
+xck ckb ck vdd vss cg_inv wn=1u wp=2u
+
+* STROBE
+* the latch tails and precharge gates of 16 latches with their wire, about 250 fF
+xs1 ck s1 vdd vss cg_inv wn=1.5u wp=3u
+xstrobe s1 strobe vdd vss cg_inv wn=6u wp=12u
+xstrobeb strobe strobeb vdd vss cg_inv wn=4u wp=8u
+
+* END OF TRACKING
+* the replica latch reports integration done, and three more gates keep a margin for slice mismatch
+xd1 done d1 vdd vss cg_inv
+xd2 d1 d2 vdd vss cg_inv
+xd3 d2 donelateb vdd vss cg_inv
+
+* AUTOZERO HOLD-OVER (t_d)
+* P1E ends t_e before P1, so the reference is sampled with the input side still on the tap
+xtd1 ck td1 vdd vss cg_slow
+xtd2 td1 td2 vdd vss cg_slow
+xtd3 td2 td3 vdd vss cg_slow
+xtd4 td3 ckd1 vdd vss cg_slow
+xte ckd1 ckd2 vdd vss cg_slow
+xholde ckd1 ckb holdeb vdd vss cg_nand2
+xhold ckd2 ckb holdb vdd vss cg_nand2
+xp1eraw donelateb holdeb p1eraw vdd vss cg_nand2
+xp1raw donelateb holdb p1raw vdd vss cg_nand2
+
+* NON-OVERLAP
+xp1rawb p1raw p1rawb vdd vss cg_inv
+xx1 p1rawb x2late x1 vdd vss cg_nor2
+xx2 p1raw x1late x2 vdd vss cg_nor2
+xx1d1 x1 x1d vdd vss cg_inv
+xx1d2 x1d x1late vdd vss cg_inv
+xx2d1 x2 x2d vdd vss cg_inv
+xx2d2 x2d x2late vdd vss cg_inv
+
+* P1 AND P2 DRIVERS
+* p1b feeds 15 bootstraps and P1 PMOS gates, p2b the input bootstrap and 15 P2 PMOS gates
+xp1int x1d p1int vdd vss cg_inv wn=1u wp=2u
+xp1b1 x1 p1bpre vdd vss cg_inv wn=1u wp=2u
+xp1b2 p1bpre p1bmid vdd vss cg_inv wn=2u wp=4u
+xp1b3 p1bmid p1b vdd vss cg_inv wn=6u wp=12u
+xp2b1 x2 p2bpre vdd vss cg_inv wn=1u wp=2u
+xp2b2 p2bpre p2bmid vdd vss cg_inv wn=2u wp=4u
+xp2b3 p2bmid p2b vdd vss cg_inv wn=6u wp=12u
+
+* P1E
+xpe0 p1eraw p1int pe0 vdd vss cg_nand2 wn=2u wp=2u
+xpe1 pe0 pe1 vdd vss cg_inv wn=2u wp=4u
+xp1eb pe1 p1eb vdd vss cg_inv wn=4u wp=8u
+xp1e p1eb p1e vdd vss cg_inv wn=2u wp=4u
+
+* P1S
+* a 0.4 ns pulse at the start of P1, timed by two slow stages
+xps1 p1int ps1 vdd vss cg_slow
+xps2 ps1 ps2 vdd vss cg_slow
+xps3 ps2 ps3 vdd vss cg_inv
+xps0 p1int ps3 ps0 vdd vss cg_nand2 wn=2u wp=2u
+xp1s ps0 p1s vdd vss cg_inv wn=2u wp=4u
+xp1sb p1s p1sb vdd vss cg_inv wn=2u wp=4u
+
+* DCLK
+xdclk1 ckb dclkpre vdd vss cg_inv wn=1u wp=2u
+xdclk2 dclkpre dclk vdd vss cg_inv wn=2u wp=4u
+.ends clockgen

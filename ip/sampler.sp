@@ -1,0 +1,24 @@
+.subckt sampler vin tap p1b p2h p2b p1e p1eb vcm inp inm vdd vss
+* CAPACITORS
+* 150 fF keeps kT/C near 0.17 mV, and the dummy on inm matches the load and the injection
+xcs inp bottom cap_cmim w=10u l=10u
+xcsdummy inm vcm cap_cmim w=10u l=10u
+
+* REFERENCE SWITCH (P1)
+* own bootstrap, because every tap sits at its own level
+xboot p1b tap tapgate vdd vss bootstrap cbw=8.2u cbl=8.2u
+xmp1n bottom tapgate tap vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1p bottom p1b tap vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* INPUT SWITCH (P2)
+* p2h is the shared boosted gate from the input bootstrap at the top level
+xmp2n bottom p2h vin vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp2p bottom p2b vin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* AUTOZERO CLAMPS (P1E)
+* PMOS-dominant, since 0.70 V leaves a small NMOS overdrive at the slow corner
+xmclamppn inp p1e vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmclamppp inp p1eb vcm vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmclampmn inm p1e vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmclampmp inm p1eb vcm vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+.ends sampler
