@@ -1,8 +1,9 @@
-.subckt bias ibias speed nbias nbiasfast pbias pbiasfast speedb vdd vss
+.subckt bias ibias speed nbiasfast pbias pbiasfast speedb vdd vss
 * REFERENCE DIODES
 * 10 uA from the IBIAS pin, L = 1 um so the tail legs mirror it with little VDS error at 0.2 V
-xmndiode nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmnref pbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the pin itself is the NMOS gate line that the slices take as nbias
+xmndiode ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmnref pbias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SPEED SELECT
@@ -11,8 +12,8 @@ xmspeedp speedb speed vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 
 * FAST LEGS
 * the fast tail and bleed legs are gate-switched, which keeps every leg's drain path free of switches
-xmnpassn nbiasfast speed nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnpassp nbiasfast speedb nbias vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnpassn nbiasfast speed ibias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnpassp nbiasfast speedb ibias vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnoff nbiasfast speedb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmppassn pbiasfast speed pbias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmppassp pbiasfast speedb pbias vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -20,7 +21,7 @@ xmpoff pbiasfast speed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 
 * DECOUPLING
 * clock edges couple into the 15 tails through their drains, so every bias line is held by about 0.6 pF
-xcnbias nbias vss cap_cmim w=20u l=20u
+xcnbias ibias vss cap_cmim w=20u l=20u
 xcnbiasfast nbiasfast vss cap_cmim w=20u l=20u
 xcpbias vdd pbias cap_cmim w=20u l=20u
 xcpbiasfast vdd pbiasfast cap_cmim w=20u l=20u

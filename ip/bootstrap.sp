@@ -1,19 +1,20 @@
-.subckt bootstrap phib in gate vdd vss cbw=8.2u cbl=8.2u
+.subckt bootstrap phib in gate vdd vss cbw=8.2u cbl=8.2u k=1
 * cb is charged to vdd while phib is high and stacked on IN while it is low,
 * so the switch gate sits near in + vdd and the on-resistance hardly moves with the signal
+* k widens every device for a cell that drives many gates
 xcb top bot cap_cmim w={cbw} l={cbl}
 
 * PRECHARGE
 * the bulk on the boosted plate keeps both PMOS junctions reverse-biased above vdd
-xmcharge top gate vdd top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbottom bot phib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcharge top gate vdd top sg13_lv_pmos w={k*1u} l=0.13u ng=1 as={k*0.34p} ad={k*0.34p} ps={2*(k*1u+0.34u)} pd={2*(k*1u+0.34u)}
+xmbottom bot phib vss vss sg13_lv_nmos w={k*1u} l=0.13u ng=1 as={k*0.34p} ad={k*0.34p} ps={2*(k*1u+0.34u)} pd={2*(k*1u+0.34u)}
 
 * BOOST
-xmtop gate phib top top sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmfollow bot gate in vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtop gate phib top top sg13_lv_pmos w={k*2u} l=0.13u ng=1 as={k*0.68p} ad={k*0.68p} ps={2*(k*2u+0.34u)} pd={2*(k*2u+0.34u)}
+xmfollow bot gate in vss sg13_lv_nmos w={k*2u} l=0.13u ng=1 as={k*0.68p} ad={k*0.68p} ps={2*(k*2u+0.34u)} pd={2*(k*2u+0.34u)}
 
 * RELEASE
 * the cascode keeps the pull-down below vdd drain-source while the gate is boosted
-xmcascode gate vdd mid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmoff mid phib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmcascode gate vdd mid vss sg13_lv_nmos w={k*1u} l=0.13u ng=1 as={k*0.34p} ad={k*0.34p} ps={2*(k*1u+0.34u)} pd={2*(k*1u+0.34u)}
+xmoff mid phib vss vss sg13_lv_nmos w={k*1u} l=0.13u ng=1 as={k*0.34p} ad={k*0.34p} ps={2*(k*1u+0.34u)} pd={2*(k*1u+0.34u)}
 .ends bootstrap

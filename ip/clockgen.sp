@@ -17,22 +17,24 @@ xmpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e
 xmpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*(wp+0.34e-6)} pd={2*(wp+0.34e-6)}
 .ends cg_nor2
 
-* long-channel inverter pair, about 0.1 ns a stage at typical
+* long-channel inverter pair, about 0.17 ns a pair at typical
 .subckt cg_slow a y vdd vss
-x1 a n1 vdd vss cg_inv wn=0.3u wp=0.6u l=0.8u
-x2 n1 y vdd vss cg_inv wn=0.3u wp=0.6u l=0.8u
+x1 a n1 vdd vss cg_inv wn=0.3u wp=0.6u l=0.4u
+x2 n1 y vdd vss cg_inv wn=0.3u wp=0.6u l=0.4u
 .ends cg_slow
 
 .subckt clockgen clk done strobe strobeb p1b p2b p1e p1eb p1s p1sb dclk vdd vss
 * INPUT BUFFER
 xckb clk ckb vdd vss cg_inv wn=1u wp=2u
-xck ckb ck vdd vss cg_inv wn=1u wp=2u
+xck ckb ck vdd vss cg_inv wn=2u wp=4u
 
 * STROBE
-* the latch tails and precharge gates of 16 latches with their wire, about 250 fF
-xs1 ck s1 vdd vss cg_inv wn=1.5u wp=3u
-xstrobe s1 strobe vdd vss cg_inv wn=6u wp=12u
-xstrobeb strobe strobeb vdd vss cg_inv wn=4u wp=8u
+* 16 latch tails and precharge gates with their wire, about 250 fF on strobe and 180 fF on strobeb
+* strobeb is one stage from CLK and strobe two, so the regeneration tail is on before the input
+* stage starts to discharge and off before it is precharged again
+xs1 clk s1 vdd vss cg_inv wn=2u wp=4u
+xstrobe s1 strobe vdd vss cg_inv wn=8u wp=16u
+xstrobeb clk strobeb vdd vss cg_inv wn=6u wp=12u
 
 * END OF TRACKING
 * the replica latch reports integration done, and three more gates keep a margin for slice mismatch
@@ -72,10 +74,11 @@ xp2b2 p2bpre p2bmid vdd vss cg_inv wn=2u wp=4u
 xp2b3 p2bmid p2b vdd vss cg_inv wn=6u wp=12u
 
 * P1E
+* p1eb carries 30 PMOS clamps of 6 and 3 um over 15 slices, about 0.5 pF with its wire
 xpe0 p1eraw p1int pe0 vdd vss cg_nand2 wn=2u wp=2u
-xpe1 pe0 pe1 vdd vss cg_inv wn=2u wp=4u
-xp1eb pe1 p1eb vdd vss cg_inv wn=4u wp=8u
-xp1e p1eb p1e vdd vss cg_inv wn=2u wp=4u
+xpe1 pe0 pe1 vdd vss cg_inv wn=3u wp=6u
+xp1eb pe1 p1eb vdd vss cg_inv wn=8u wp=16u
+xp1e p1eb p1e vdd vss cg_inv wn=4u wp=8u
 
 * P1S
 * a 0.4 ns pulse at the start of P1, timed by two slow stages

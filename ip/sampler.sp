@@ -17,8 +17,9 @@ xmp2p bottom p2b vin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 
 * AUTOZERO CLAMPS (P1E)
 * PMOS-dominant, since 0.70 V leaves a small NMOS overdrive at the slow corner
-xmclamppn inp p1e vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmclamppp inp p1eb vcm vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmclampmn inm p1e vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmclampmp inm p1eb vcm vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* they sit in series with Cs while the tap is sampled, so about 2 kohm at the slow corner is the most they may have
+xmclamppn inp p1e vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmclamppp inp p1eb vcm vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=2.04p ps=7.14u pd=13.4u
+xmclampmn inm p1e vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmclampmp inm p1eb vcm vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=2.04p ps=7.14u pd=13.4u
 .ends sampler

@@ -1,12 +1,7 @@
-// d_cosim wrapper of the encoder for ngspice, built into a shared library
-// by ngspice's vlnggen script. vlnggen reorders the ports of the top module,
-// so the wrapper has one input vector and one output vector. In the d_cosim
-// node lists the first node is the most significant bit of each vector.
-//   din  = {therm[15:1], dclk, rst_n}
-//   dout = code[3:0]
+// Encoder wrapper with one input and one output vector, because vlnggen reorders ports.
 
 module encoder_cosim (
-    input  wire [16:0] din,
+    input  wire [16:0] din,   // {therm[15:1], dclk, rst_n}
     output wire [3:0]  dout
 );
 

@@ -1,0 +1,103 @@
+Caurex ladder-tap kickback at the reference sampling edge, input alternating rail to rail
+.include $ROOT/ip/caurex.sp
+.include $ROOT/ip/sampler.sp
+.include $ROOT/ip/slice.sp
+
+.option rshunt=1e9
+
+* CLOCK AND INPUT
+* the row holds 160 MS/s only, so the period is fixed here
+.param period=6.25n
+.param tstop={8*period+period/2}
+
+* SUPPLIES AND REFERENCES
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vrefp refp 0 0.85
+rrefp refp vrefp 20
+vrefn refn 0 0.35
+rrefn refn vrefn 20
+vcmsrc cmsrc 0 0.70
+rcm cmsrc vcm 20
+iibias vdd ibias 10u
+vspeed speed 0 {speed*vdd}
+
+* VIN steps at each falling CLK edge, inside P1, so every conversion samples the opposite rail
+vsrc src 0 pulse(0.35 0.85 {period} 100p 100p {period-100p} {2*period})
+rsrc src vin 50
+vclkgen clkgen 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
+rclk clkgen clk 50
+
+* DEVICE
+xdut vin vrefp vrefn vcm ibias clk speed therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
++ therm9 therm10 therm11 therm12 therm13 therm14 therm15 dclk vdd vss caurex
+
+.tran 10p {tstop}
+
+.control
+save v(vdd) v(xdut.p1e) v(xdut.p1eb) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5)
++ v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12)
++ v(xdut.tap13) v(xdut.tap14) v(xdut.tap15)
+run
+
+* ERROR AT THE SAMPLING EDGE
+* A tap at rest is its level at t = 0, from the deck's own operating point with the clock held
+* low. P1EB leads P1E by a gate, and its rise lifts VCM and every tap by up to 25 mV within the
+* edge, so each tap is read 0.3 ns before P1EB rises through VDD/2, where the edge has not yet
+* begun at any corner. The reading at the P1E crossing itself is printed as edge_error_mv.
+let half = v(vdd)[0] / 2
+let error_mv = 0
+let edge_error_mv = 0
+let worst_tap = 0
+let tap1_mv = 0
+let tap8_mv = 0
+let tap15_mv = 0
+foreach edge 5 6 7 8
+  let edge_time = -1
+  meas tran edge_time when v(xdut.p1e)=$&half fall=$edge
+  let lead_time = -1
+  meas tran lead_time when v(xdut.p1eb)=$&half rise=$edge
+  if edge_time <= lead_time | lead_time <= 0.3e-9 | edge_time - lead_time > 1e-9
+    echo "kickback: no P1E fall $edge with its P1EB rise"
+    quit 1
+  end
+  let sample_time = lead_time - 0.3e-9
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let rest = v(xdut.tap$k)[0]
+    let level = -1
+    meas tran level find v(xdut.tap$k) at=$&sample_time
+    let edge_level = -1
+    meas tran edge_level find v(xdut.tap$k) at=$&edge_time
+    if level < 0 | edge_level < 0
+      echo "kickback: tap $k not read at P1E fall $edge"
+      quit 1
+    end
+    let error = abs(level - rest) * 1000
+    let edge_error = abs(edge_level - rest) * 1000
+    if edge_error > edge_error_mv
+      let edge_error_mv = edge_error
+    end
+    if error > error_mv
+      let error_mv = error
+      let worst_tap = $k
+    end
+    if $k = 1 & error > tap1_mv
+      let tap1_mv = error
+    end
+    if $k = 8 & error > tap8_mv
+      let tap8_mv = error
+    end
+    if $k = 15 & error > tap15_mv
+      let tap15_mv = error
+    end
+  end
+end
+
+echo "tap1_mv = $&tap1_mv"
+echo "tap8_mv = $&tap8_mv"
+echo "tap15_mv = $&tap15_mv"
+echo "worst_tap = $&worst_tap"
+echo "edge_error_mv = $&edge_error_mv"
+echo "error_mv = $&error_mv"
+.endc
+.end

@@ -1,0 +1,51 @@
+Caurex slice threshold, bisection on VIN from a fresh start each step
+.include $ROOT/ip/sampler.sp
+.include $ROOT/ip/slice.sp
+.include $ROOT/benches/slice_fixture.inc
+
+* INPUT
+vvin vinsource 0 0.6
+
+* START
+* The preamp inputs and the latch side of Cc float at DC, so they start at VCM. The operating point
+* is then the end of a P2 that tracked VIN, and the autozero after the first edge is a real one.
+.ic v(xslice.inp)=0.7 v(xslice.inm)=0.7 v(xslice.latp)=0.7 v(xslice.latn)=0.7
+
+* THERM is read 2 ns after the second rising edge, the first decision that follows an autozero on the tap
+.csparam tread={1.5*period+2n}
+.csparam idealtap={0.35+tapindex*0.03125}
+
+.control
+save v(therm) v(tap) v(vdd)
+
+* BISECTION
+* 10 steps over 100 mV leave a 0.1 mV bracket
+let low = idealtap - 0.05
+let high = idealtap + 0.05
+let step = 0
+while step lt 10
+  let vin = (low + high) / 2
+  alter vvin dc = $&vin
+  let tend = 0
+  tran 10p $&tread
+  let tend = time[length(time) - 1]
+  if tend lt 0.999 * tread
+    echo "threshold: transient stopped at $&tend s"
+    quit 1
+  end
+  if step eq 0
+    let tapvolts = v(tap)[0]
+    echo "tap_volts = $&tapvolts"
+  end
+  let decision = v(therm)[length(time) - 1] gt 0.5 * v(vdd)[0]
+  echo "bisect $&vin $&decision"
+  if decision
+    let high = vin
+  else
+    let low = vin
+  end
+  destroy all
+  let step = step + 1
+end
+.endc
+.end
