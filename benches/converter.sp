@@ -39,7 +39,7 @@ xenc therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 
 * the whole macro finds its operating point only with a weak shunt on every node
 .option rshunt=1e9 reltol=1e-3
-.tran 50p {tstop} 0 200p
+.tran 50p {tstop} {tstart} 200p
 
 .control
 * the encoder's XSPICE devices would cut trtol to 1 for the whole deck and slow the run fourfold

@@ -8,7 +8,7 @@ Caurex ladder-tap kickback at the reference sampling edge, input alternating rai
 * CLOCK AND INPUT
 * the row holds 160 MS/s only, so the period is fixed here
 .param period=6.25n
-.param tstop={8*period+period/2}
+.param tstop={7*period}
 
 * SUPPLIES AND REFERENCES
 vvdd vdd 0 {vdd}
@@ -23,9 +23,11 @@ iibias vdd ibias 10u
 vspeed speed 0 {speed*vdd}
 
 * VIN steps at each falling CLK edge, inside P1, so every conversion samples the opposite rail
-vsrc src 0 pulse(0.35 0.85 {period} 100p 100p {period-100p} {2*period})
+vsrc src 0 pulse(0.35 0.85 {period/2} 100p 100p {period-100p} {2*period})
 rsrc src vin 50
-vclkgen clkgen 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
+* CLK starts high, so the operating point is found in autozero with every sampling capacitor
+* clamped. From a start in P2 the first clamp kicks the bias lines, which take some 20 ns to recover.
+vclkgen clkgen 0 pulse({vdd} 0 {period/2} 50p 50p {period/2-50p} {period})
 rclk clkgen clk 50
 
 * DEVICE
@@ -41,10 +43,10 @@ save v(vdd) v(xdut.p1e) v(xdut.p1eb) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xd
 run
 
 * ERROR AT THE SAMPLING EDGE
-* A tap at rest is its level at t = 0, from the deck's own operating point with the clock held
-* low. P1EB leads P1E by a gate, and its rise lifts VCM and every tap by up to 25 mV within the
-* edge, so each tap is read 0.3 ns before P1EB rises through VDD/2, where the edge has not yet
-* begun at any corner. The reading at the P1E crossing itself is printed as edge_error_mv.
+* A tap at rest is its level at t = 0, from the deck's own operating point, where the ladder
+* carries its DC current alone. P1EB leads P1E by a gate, and its rise lifts VCM and every tap
+* by up to 25 mV within the edge, so each tap is read 0.3 ns before P1EB rises through VDD/2,
+* ahead of that edge at every corner. The reading at the P1E crossing is printed as edge_error_mv.
 let half = v(vdd)[0] / 2
 let error_mv = 0
 let edge_error_mv = 0
@@ -52,7 +54,9 @@ let worst_tap = 0
 let tap1_mv = 0
 let tap8_mv = 0
 let tap15_mv = 0
-foreach edge 5 6 7 8
+
+* last four of the seven P1E falls
+foreach edge 4 5 6 7
   let edge_time = -1
   meas tran edge_time when v(xdut.p1e)=$&half fall=$edge
   let lead_time = -1

@@ -4,8 +4,6 @@ Caurex macro power over 16 conversions of a near-Nyquist sine
 .include $ROOT/ip/slice.sp
 
 .option rshunt=1e9
-* an average over 16 periods hardly moves with reltol, so it is relaxed to halve the run time
-.option reltol=1e-3
 
 * CLOCK AND INPUT
 * 7 cycles of the sine in 16 conversions, so each conversion meets another phase
@@ -41,7 +39,8 @@ rclk clkgen clk 50
 xdut vin vrefp vrefn vcm ibias clk speed therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 + therm9 therm10 therm11 therm12 therm13 therm14 therm15 dclk vddpin vss caurex
 
-.tran {period/125} {tstop}
+* the step bounds only the quiet stretches, and the error control resolves every edge
+.tran {period/50} {tstop}
 
 .control
 save v(clk) v(vddpin) v(vrefp) v(vrefn) v(vcm) v(ibias)

@@ -28,7 +28,7 @@ xbias ibias speed nbiasfast pbias pbiasfast speedb vdd vss bias
 xclockgen clk done strobe strobeb p1b p2b p1e p1eb p1s p1sb dclk vdd vss clockgen
 xreplica vcm vcm replicap replicam done strobe strobeb vdd vss latch
 xreplicasr replicap replicam replicaq vdd vss srlatch
-xvinboot p2b vin p2h vdd vss bootstrap cbw=20u cbl=20u
+xvinboot p2b vin p2h vdd vss bootstrap cbw=20u cbl=20u k=6
 
 * SLICE
 xslice vin tap vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm vdd vss slice
@@ -90,8 +90,8 @@ xcs15 load15 vcm cap_cmim w=10u l=10u
 cp1b p1b vss {80f+134.6f*14/15}
 cp2b p2b vss {80f+42.4f*14/15}
 cp2h p2h vss {80f+49.8f*14/15}
-cp1e p1e vss {80f+39.8f*14/15}
-cp1eb p1eb vss {80f+106.1f*14/15}
+cp1e p1e vss {80f+149.3f*14/15}
+cp1eb p1eb vss {80f+381.8f*14/15}
 cp1s p1s vss {80f+24.9f*14/15}
 cp1sb p1sb vss {80f+21.2f*14/15}
 cstrobe strobe vss {80f+142.0f*14/15}

@@ -25,7 +25,7 @@ xmp1p drainp1 phib source vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 * INPUT SWITCH (P2)
 * the shared input bootstrap drives 15 slice gates and its wire, so 14 more gates load it here,
 * and the first of them, held at zero volts, takes the gate's displacement current out of the reading
-xbootp2 phib source gatep2 vdd vss bootstrap cbw=20u cbl=20u
+xbootp2 phib source gatep2 vdd vss bootstrap cbw=20u cbl=20u k=6
 xmp2n drainp2 gatep2 source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2p drainp2 phib source vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmload1 referencep2 gatep2 source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -46,8 +46,8 @@ cwirep2h gatep2 vss 80f
 
 * AUTOZERO CLAMP (P1E)
 * plain PMOS-dominant gate with static gates, for reference
-xmp1en drainp1e vdd source vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp1ep drainp1e vss source vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmp1en drainp1e vdd source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1ep drainp1e vss source vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=2.04p ps=7.14u pd=13.4u
 
 .control
 * the switch current is read at the last point, late in the fourth switch phase, because

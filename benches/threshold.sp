@@ -9,10 +9,13 @@ vvin vinsource 0 0.6
 * START
 * The preamp inputs and the latch side of Cc float at DC, so they start at VCM. The operating point
 * is then the end of a P2 that tracked VIN, and the autozero after the first edge is a real one.
+* 1 Gohm on every node keeps the operating point from falling back to source stepping at the slow
+* corner, and the direct Newton solve that never converges here is skipped.
 .ic v(xslice.inp)=0.7 v(xslice.inm)=0.7 v(xslice.latp)=0.7 v(xslice.latn)=0.7
+.option rshunt=1e9 noopiter noinit
 
-* THERM is read 2 ns after the second rising edge, the first decision that follows an autozero on the tap
-.csparam tread={1.5*period+2n}
+* THERM is read 1.5 ns after the second rising CLK edge, the first decision that follows an autozero on the tap
+.csparam tread={1.5*period+1.5n}
 .csparam idealtap={0.35+tapindex*0.03125}
 
 .control
@@ -27,7 +30,7 @@ while step lt 10
   let vin = (low + high) / 2
   alter vvin dc = $&vin
   let tend = 0
-  tran 10p $&tread
+  tran 10p $&tread 0 200p
   let tend = time[length(time) - 1]
   if tend lt 0.999 * tread
     echo "threshold: transient stopped at $&tend s"

@@ -1,0 +1,115 @@
+# Design notes
+
+These notes keep each design failure that we met while bringing up the first
+transistor-level Caurex, with its cause and its fix. Figures name the run that
+made them. Unless a note says otherwise, they come from the schematic (no
+layout exists yet).
+
+## Bias pin left open
+
+The first whole-macro operating point failed in both gmin and source stepping.
+One cause was in the bias block: the IBIAS port was not connected to the
+reference diode, so the NMOS gate line that feeds the 15 tails floated.
+
+- Fix: the IBIAS pin is now the diode's drain and gate, and the slices take
+  that net as their NMOS bias line.
+
+## Whole-macro operating point
+
+With the bias fixed, the whole macro still found no DC operating point
+(dynamic and true gmin stepping, source stepping and the transient op all
+failed, about 30 s each). A single slice with the same clock generator, bias
+and ladder converges by dynamic gmin stepping. The 15 slices add a large
+number of nodes that see only capacitors at DC (Cs top plates, the latch side
+of Cc, the bootstrap plates).
+
+- Fix: decks of the whole macro set `.option rshunt=1e9`. A 1 Gohm shunt
+  leaks under 1 nA from a Cs top plate, which moves 150 fF by about 12 uV over
+  a 2.6 ns P2, so no figure moves measurably.
+- A transient started with `uic` is no substitute. The bias line carries about
+  4 pF of tail gates and decoupling, and 10 uA charges it in about 200 ns, so
+  the first conversions ran with the preamplifiers off.
+
+## Hold-over delay too long
+
+The first clock generator built t_d from four inverter pairs of L = 0.8 um. In
+a clock-generator-only run at typical (loads of 15 slices as capacitors) they
+gave t_d = 2.7 ns, longer than the low half of the clock, so P2 shrank to about
+0.3 ns and the preamplifiers never tracked VIN.
+
+- Fix: L = 0.4 um in the delay pairs. The same run then gave t_d = 1.0 ns, P2 of
+  2.15 ns, P1S of 0.49 ns and P1E of 3.37 ns at 160 MS/s.
+
+## Saturated slices kept their previous decision
+
+The first whole-converter run at typical returned codes up to 5 LSB from the
+ideal quantizer, with a pattern that followed the previous sample. A six-cycle
+run of the whole macro with two slices probed showed the cause: the latch input
+stage had fully discharged both of its nodes before the regeneration tail was
+on, so the regeneration stage started from equal nodes and fell back on its
+own memory. strobeb was one inverter behind a slow strobe, because both lines
+carry the load of 16 latches and their wire (about 250 fF and 180 fF). A
+one-slice fixture did not show it, because its clock lines were light.
+
+- Fix: strobeb is now driven from CLK through one stage and strobe through two,
+  so the regeneration tail is on before the input stage starts to discharge.
+  The same six-cycle run then decided every slice correctly.
+
+## Shared input bootstrap too weak at the slow corner
+
+One bootstrap drives the NMOS gates of all 15 P2 switches. With the devices of
+the per-slice cell, the switch bench measured P2 at up to 11 kohm near 0.6 V at
+the slow corner (597 to 725 ohm at typical). The 600 fF capacitor recharged
+only to 0.94 V in a half period, and the gate was still 0.22 V below its
+source 1 ns after the edge.
+
+- Fix: the bootstrap cell takes a width factor, and the shared cell uses six
+  times the per-slice widths.
+
+The switch bench (`make switch`, on-resistance at the fourth switch phase at
+160 MS/s, source swept from 0.35 to 0.85 V) gives after both fixes below:
+
+| Switch | typical | slow |
+|---|---|---|
+| P1, bootstrapped 2/2 um | 432 to 460 ohm | 572 to 654 ohm |
+| P2, shared bootstrap | 616 to 739 ohm | 940 to 1341 ohm |
+| P1E at 0.70 V | 1283 ohm | 2129 ohm |
+
+Both bootstrapped gates stay within a factor of 1.5 over the input range at
+the slow corner, so the P2 tracking delay moves by well under the 0.4 ns that
+the plain gate would have given.
+
+## P1E clamps too weak
+
+The PMOS-dominant clamps to VCM (0.5 um NMOS, 1.5 um PMOS) measured 5.2 kohm at
+typical and 8.6 kohm at the slow corner at 0.70 V. They sit in series with Cs
+while the reference is sampled, so (P1 + tap + P1E) x Cs came to about 1.45 ns
+at the slow corner, against about 0.4 ns that P1E allows.
+
+- Fix: the sampler clamps are now 2 um and 6 um, the latch-side clamps of the
+  coupling block 1 um and 3 um, and the P1E drivers were scaled up for the
+  larger gate load. The switch bench now gives 2.13 kohm at 0.70 V at the slow
+  corner, so (P1 + tap + P1E) x Cs is about 0.48 ns, seven time constants
+  within P1E.
+
+## Preamplifier gain at low supply, fast and hot
+
+The operating-point probe of the pair at ff, 85 C gave gm/gds of 13.8 at
+VDS = 0.3 V (W = 40 um, L = 0.35 um), well below the 21 that the sizing first
+assumed. The gain then depends on the voltage across the pair, which is least
+at ff, 1.08 V, 85 C, a crossing that none of the locked corners combines.
+
+- Fix: PMOS bleed sources carry half of each load current, so RL is 20 kohm
+  for a drop of about 0.37 V. The preamp bench gave 6.81 at ff, 1.08 V, 85 C,
+  speed 1, and 7.15 at speed 0. The crossing is kept as the row
+  preamp_gain_low_supply.
+
+## Whole-converter run time
+
+A run of the whole converter with reltol = 1e-4 took about 30 ms of CPU a time
+point and about 1000 points a 6.25 ns cycle, which puts 129 conversions near
+an hour. Two settings cut it about fourfold in a 2-conversion comparison at
+typical. The encoder's XSPICE devices make ngspice lower trtol from 7 to 1 for
+the whole deck, and `set xtrtol=7` restores the analog default. The converter
+deck also runs at reltol = 1e-3 with a 200 ps largest step, which is ample for
+a 31.25 mV LSB.
