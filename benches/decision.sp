@@ -4,10 +4,11 @@ Caurex slice decision time at 1 mV overdrive, VIN alternating around the slice t
 .include $ROOT/benches/slice_fixture.inc
 
 * INPUT
-* vtoggle is idle during the threshold search. It then steps VIN by 1 mV either side at every
-* falling CLK edge, while the sampling capacitor sits on the tap.
+* vtoggle steps VIN by 1 mV either side at every falling CLK edge from the second on, while the
+* sampling capacitor sits on the tap. It has no amplitude during the threshold search, whose runs end
+* before its first edge, so the search and the alternating run take the same time steps.
 vvin vinlevel 0 0.6
-vtoggle vinsource vinlevel pulse(0 0 0 50p 50p 1n 2n)
+vtoggle vinsource vinlevel pulse(0 0 {2*period} 50p 50p {period-50p} {2*period})
 
 * START
 * The preamp inputs and the latch side of Cc float at DC, so they start at VCM. The operating point

@@ -1,4 +1,4 @@
-* SUPPLIES, REFERENCES AND BIAS
+* SOURCES
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vrefp refp 0 0.85
@@ -17,7 +17,7 @@ vclkgen clkgen 0 pulse(0 {vdd} {period/2} 50p 50p {period/2-50p} {period})
 rclk clkgen clk 50
 
 * INPUT
-* the deck drives node vinsource
+* the deck's own source drives vinsource
 rvin vinsource vin 50
 
 * REFERENCE AND BIAS

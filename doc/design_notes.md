@@ -113,3 +113,24 @@ typical. The encoder's XSPICE devices make ngspice lower trtol from 7 to 1 for
 the whole deck, and `set xtrtol=7` restores the analog default. The converter
 deck also runs at reltol = 1e-3 with a 200 ps largest step, which is ample for
 a 31.25 mV LSB.
+
+## Ladder kickback at the slow and fast corners
+
+The kickback bench (VIN alternating between the rails each conversion, taps
+read just before the sampling edge) gave 1.98 mV at typical and 2.28 mV at the
+slow and fast corners with the 1.6 kohm ladder. The residue is bow-shaped
+across the ladder and largest at tap 8, and it decays with about 0.85 ns, not
+the 0.5 ns of the plan, because each tap carries the P1 bootstrap, the switch
+junctions and the bottom-plate parasitics of Cs as well as its wire. Most of
+the kick comes at the start of P1 whatever the previous sample was (tap 8 dips
+by 134 to 269 mV), so a smaller P1 bootstrap capacitor did not help (2.50 mV
+at slow with 5.2 um x 5.2 um).
+
+- Fix: 8 um wide segments, 1.2 kohm in all. The slow-corner run gave 1.22 mV.
+  The end taps now move inward by about 8 mV with the 20 ohm references, and
+  the ladder takes 0.42 mA.
+- The bench reads each tap 0.3 ns before P1EB rises, because P1EB leads P1E by
+  one gate and its own edge lifts VCM by about 22 mV and the taps with it. The
+  value at the P1E crossing is printed as edge_error_mv (3.7 mV at slow with
+  the 1.2 kohm ladder). That edge term is the same every cycle, so it acts as a
+  fixed threshold shift and is carried by the threshold bench, not by this row.
