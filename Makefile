@@ -49,7 +49,7 @@ converter: cosim
 	$(SIM) converter --corner typical --samples 0
 
 threshold decision preamp kickback power:
-	$(SIM) $@ --corner typical --samples 0
+	$(SIM) $@ --corner typical --samples 0 --at speed=1
 
 # switch resistance over the input range, typical and slow; gates no row
 switch:

@@ -5,10 +5,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # The script is run by path from any folder, so the project root is put on the import path.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from caurex.converter import code_error_lsb, conversions, sndr_db  # noqa: E402
+from caurex.converter import code_error_lsb, conversions, sampling_delay, sndr_db  # noqa: E402
 from caurex.record import read_wrdata  # noqa: E402
 
 
@@ -33,6 +35,13 @@ def main(argv=None) -> int:
         )
         sndr = sndr_db(result.codes)
         error = code_error_lsb(result.vin, result.codes)
+        # the search stays within half a period and within the record
+        span = min(
+            0.45 * float(np.median(np.diff(result.edges))),
+            float(result.edges[0] - record.time[0]),
+            float(record.time[-1] - result.edges[-1]),
+        )
+        delay = sampling_delay(record, result, span=span)
         if not math.isfinite(sndr):
             raise ValueError("SNDR is not finite (no noise in the codes)")
     except ValueError as problem:
@@ -53,6 +62,7 @@ def main(argv=None) -> int:
     print(f"sndr_db = {sndr:.4f}")
     print(f"code_error_lsb = {error}")
     print(f"conversions = {result.codes.size}")
+    print(f"sampling_delay_ns = {delay * 1e9:.3f}")
     return 0
 
 

@@ -22,11 +22,11 @@ vvin vinsource 0 0.6
 save v(therm) v(tap) v(vdd)
 
 * BISECTION
-* 10 steps over 100 mV leave a 0.1 mV bracket
-let low = idealtap - 0.05
-let high = idealtap + 0.05
+* 9 steps over 160 mV leave a 0.3 mV bracket, and the span holds a slice 4 sigma off at 12 mV sigma
+let low = idealtap - 0.08
+let high = idealtap + 0.08
 let step = 0
-while step lt 10
+while step lt 9
   let vin = (low + high) / 2
   alter vvin dc = $&vin
   let tend = 0

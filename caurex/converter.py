@@ -142,3 +142,32 @@ def conversions(
 
     vin = sample_at(time, record[INPUT], edges[:-1])
     return Conversions(edges=edges[:-1], read_times=read_times, vin=vin, codes=codes)
+
+
+def sampling_delay(record: Record, result: Conversions, span: float = 3e-9, step: float = 10e-12) -> float:
+    """Delay from each CLK edge to the instant whose input best explains the codes, s.
+
+    A negative delay means that the code belongs to VIN before the edge. Each candidate
+    delay is scored by the squared code error against the ideal quantizer, and the middle
+    of the best-scoring stretch is returned, so that flat stretches of a coarse quantizer
+    do not bias the result towards one end.
+    """
+    if span <= 0.0 or step <= 0.0 or step > span:
+        raise ValueError("span and step must be positive, with step no larger than span")
+    time = record.time
+    delays = np.arange(-span, span + step / 2, step)
+    first, last = result.edges[0] + delays[0], result.edges[-1] + delays[-1]
+    if first < time[0] - step / 2 or last > time[-1] + step / 2:
+        raise RecordError(
+            f"{record.source}: the record does not cover {span * 1e9:g} ns around every sampling edge"
+        )
+    scores = np.array(
+        [np.sum((result.codes - ideal_code(sample_at(time, record[INPUT], result.edges + delay))) ** 2) for delay in delays]
+    )
+
+    # middle of the first stretch of best scores
+    start = int(np.argmin(scores))
+    end = start
+    while end + 1 < scores.size and scores[end + 1] == scores[start]:
+        end += 1
+    return float((delays[start] + delays[end]) / 2)

@@ -202,3 +202,44 @@ def test_stuck_bit_needs_logic_level():
     result = conversions(record, count=2, logic_level=0.6)
     np.testing.assert_array_equal(result.codes, [5, 5])
     assert ideal_code(0.53) == 5
+
+
+# SAMPLING INSTANT
+
+def delayed_record(delay, span_ns=20.0):
+    """A sine record with codes taken from VIN at each edge plus delay."""
+    from caurex.converter import Conversions
+    from caurex.record import Record
+
+    period = 6.25e-9
+    time = np.arange(0.0, (N + 2) * period, 1e-12)
+    vin = 0.6 + 0.236 * np.sin(2 * math.pi * SIGNAL_BIN / N / period * time)
+    record = Record(("time", "v(vin)"), np.column_stack([time, vin]), "synthetic")
+    edges = period / 2 + period * np.arange(N)
+    codes = ideal_code(np.interp(edges + delay, time, vin))
+    result = Conversions(edges=edges, read_times=edges + period - 0.2e-9, vin=np.interp(edges, time, vin), codes=codes)
+    return record, result
+
+
+@pytest.mark.parametrize("delay", [-0.5e-9, 0.0, 0.7e-9])
+def test_sampling_delay_finds_a_known_shift(delay):
+    from caurex.converter import sampling_delay
+
+    record, result = delayed_record(delay)
+    assert sampling_delay(record, result, span=2.5e-9) == pytest.approx(delay, abs=0.05e-9)
+
+
+def test_sampling_delay_sign_follows_the_shift():
+    from caurex.converter import sampling_delay
+
+    early = sampling_delay(*delayed_record(-0.4e-9), span=2.5e-9)
+    late = sampling_delay(*delayed_record(0.4e-9), span=2.5e-9)
+    assert early < -0.3e-9 and late > 0.3e-9
+
+
+def test_sampling_delay_needs_the_record_around_every_edge():
+    from caurex.converter import sampling_delay
+
+    record, result = delayed_record(0.0)
+    with pytest.raises(RecordError):
+        sampling_delay(record, result, span=4e-9)

@@ -20,11 +20,13 @@ def test_converter_post_ideal(run_post, tmp_path, generator):
         "sndr_db",
         "code_error_lsb",
         "conversions",
+        "sampling_delay_ns",
     ]
     result = figures(done.stdout)
     expected_codes = generator.sample_codes()
     assert result["code_error_lsb"] == 0
     assert result["conversions"] == 128
+    assert abs(result["sampling_delay_ns"]) < 0.2
     assert result["sndr_db"] == pytest.approx(direct_sndr_db(expected_codes, 61), abs=1e-4)
 
     with open(tmp_path / "codes.csv", newline="") as table:

@@ -134,3 +134,52 @@ at slow with 5.2 um x 5.2 um).
   value at the P1E crossing is printed as edge_error_mv (3.7 mV at slow with
   the 1.2 kohm ladder). That edge term is the same every cycle, so it acts as a
   fixed threshold shift and is carried by the threshold bench, not by this row.
+
+## One-slice fixture start-up
+
+The one-slice fixture of the threshold and decision benches did not find its
+operating point by itself either, or needed source stepping at the slow
+corner, because the preamp inputs and the latch side of Cc float at DC.
+
+- Fix: those four nets start at VCM through `.ic`, the deck uses
+  `.option rshunt=1e9 noopiter`, and the operating point is then the end of a
+  P2 that tracked VIN, so the first autozero after the first edge is a real one.
+
+## Threshold sigma far above the budget (open)
+
+With mismatch on, three seeds of the threshold bench at typical gave +9.1,
++7.4 and -13.4 mV at speed 1 (+8.2, +6.6 and -12.7 mV at speed 0), a sigma near
+12 mV against the specification's 3 mV. Two terms of the error budget are off:
+
+- The sampling divider is 0.40, not 0.72. The preamp pair (40 um x 0.35 um a
+  side, sized for gm/ID near 19 at the fast corner) has about as much gate
+  capacitance as Cs, Miller included. The gain from VIN to the latch input is
+  then only about 3.2 at typical.
+- The latch offset is near 40 mV, not 7 mV. In seed 3 at 40 MS/s the latch
+  input sat 45 mV from balance at the measured threshold. The 4 um x 0.3 um
+  input pair alone is about 5 mV, so the regeneration stage (minimum-length
+  devices of 1 and 2 um) dominates, because the input stage integrates for so
+  short a time that it gives little gain ahead of it.
+
+Both belong to the mismatch closure that follows this first cut. The row
+threshold_sigma stays on the pending list until then.
+
+## Preamp still slewing at the strobe at the slow corner (open)
+
+At ss, 1.08 V, -20 C and 160 MS/s the latch input was still moving when the
+strobe fired (-65, -33 and -4.6 mV at 9.3, 9.5 and 9.6 ns, strobe at 9.57 ns),
+so the threshold depended on the previous conversions. The threshold bench gave
++15.4 mV of error there, and in continuous running the decision bench saw THERM
+miss a +1 mV toggle, so decision_time misses at the slow corner and speed 1. P2
+is about 2.2 ns at typical (not yet measured at the slow corner), against the six
+tracking time constants that the plan asks for. This stays open with
+decision_time and threshold_sigma.
+
+## Threshold bench run time
+
+The threshold bench takes 17 s of CPU a run at speed 1 and about 21 s at
+speed 0 (typical, 9 bisection steps, one-slice fixture of 219 MOS devices),
+against targets of 12 s and 20 s. Each step needs its own operating point and
+three busy clock edges. A 200 ps largest step is already set, reltol = 1e-3
+saved only 7%, and starting in autozero moved the threshold by 2.4 mV, so it
+was not taken.
