@@ -6,6 +6,9 @@ CONFIGS     := $(wildcard signoff/*.toml)
 BENCHES     := threshold decision preamp kickback converter power
 SIM         := signoff sim signoff/caurex.toml
 
+# one thread an ngspice run: the runs themselves fill the cores
+export OMP_NUM_THREADS := 1
+
 .PHONY: all cosim lint test pytest signoff pending sizing clean $(BENCHES) switch
 
 all: cosim

@@ -38,37 +38,39 @@ ctherm therm vss 25f
 * TAP SELECT
 * tapindex picks the ladder tap of the simulated slice. Every other tap carries a stand-in for its
 * own slice, the 150 fF sampling capacitor to the VCM that P1E holds, without the switches.
+* A closed branch is 1 ohm, about the tap's own wire, which keeps the matrix less stiff than 1 mohm
+* (design notes, reference ends without capacitance).
 .param tapindex=8
-rtap1 tap1 tap {tapindex==1 ? 1m : 1t}
-rtap2 tap2 tap {tapindex==2 ? 1m : 1t}
-rtap3 tap3 tap {tapindex==3 ? 1m : 1t}
-rtap4 tap4 tap {tapindex==4 ? 1m : 1t}
-rtap5 tap5 tap {tapindex==5 ? 1m : 1t}
-rtap6 tap6 tap {tapindex==6 ? 1m : 1t}
-rtap7 tap7 tap {tapindex==7 ? 1m : 1t}
-rtap8 tap8 tap {tapindex==8 ? 1m : 1t}
-rtap9 tap9 tap {tapindex==9 ? 1m : 1t}
-rtap10 tap10 tap {tapindex==10 ? 1m : 1t}
-rtap11 tap11 tap {tapindex==11 ? 1m : 1t}
-rtap12 tap12 tap {tapindex==12 ? 1m : 1t}
-rtap13 tap13 tap {tapindex==13 ? 1m : 1t}
-rtap14 tap14 tap {tapindex==14 ? 1m : 1t}
-rtap15 tap15 tap {tapindex==15 ? 1m : 1t}
-rload1 tap1 load1 {tapindex==1 ? 1t : 1m}
-rload2 tap2 load2 {tapindex==2 ? 1t : 1m}
-rload3 tap3 load3 {tapindex==3 ? 1t : 1m}
-rload4 tap4 load4 {tapindex==4 ? 1t : 1m}
-rload5 tap5 load5 {tapindex==5 ? 1t : 1m}
-rload6 tap6 load6 {tapindex==6 ? 1t : 1m}
-rload7 tap7 load7 {tapindex==7 ? 1t : 1m}
-rload8 tap8 load8 {tapindex==8 ? 1t : 1m}
-rload9 tap9 load9 {tapindex==9 ? 1t : 1m}
-rload10 tap10 load10 {tapindex==10 ? 1t : 1m}
-rload11 tap11 load11 {tapindex==11 ? 1t : 1m}
-rload12 tap12 load12 {tapindex==12 ? 1t : 1m}
-rload13 tap13 load13 {tapindex==13 ? 1t : 1m}
-rload14 tap14 load14 {tapindex==14 ? 1t : 1m}
-rload15 tap15 load15 {tapindex==15 ? 1t : 1m}
+rtap1 tap1 tap {tapindex==1 ? 1 : 1t}
+rtap2 tap2 tap {tapindex==2 ? 1 : 1t}
+rtap3 tap3 tap {tapindex==3 ? 1 : 1t}
+rtap4 tap4 tap {tapindex==4 ? 1 : 1t}
+rtap5 tap5 tap {tapindex==5 ? 1 : 1t}
+rtap6 tap6 tap {tapindex==6 ? 1 : 1t}
+rtap7 tap7 tap {tapindex==7 ? 1 : 1t}
+rtap8 tap8 tap {tapindex==8 ? 1 : 1t}
+rtap9 tap9 tap {tapindex==9 ? 1 : 1t}
+rtap10 tap10 tap {tapindex==10 ? 1 : 1t}
+rtap11 tap11 tap {tapindex==11 ? 1 : 1t}
+rtap12 tap12 tap {tapindex==12 ? 1 : 1t}
+rtap13 tap13 tap {tapindex==13 ? 1 : 1t}
+rtap14 tap14 tap {tapindex==14 ? 1 : 1t}
+rtap15 tap15 tap {tapindex==15 ? 1 : 1t}
+rload1 tap1 load1 {tapindex==1 ? 1t : 1}
+rload2 tap2 load2 {tapindex==2 ? 1t : 1}
+rload3 tap3 load3 {tapindex==3 ? 1t : 1}
+rload4 tap4 load4 {tapindex==4 ? 1t : 1}
+rload5 tap5 load5 {tapindex==5 ? 1t : 1}
+rload6 tap6 load6 {tapindex==6 ? 1t : 1}
+rload7 tap7 load7 {tapindex==7 ? 1t : 1}
+rload8 tap8 load8 {tapindex==8 ? 1t : 1}
+rload9 tap9 load9 {tapindex==9 ? 1t : 1}
+rload10 tap10 load10 {tapindex==10 ? 1t : 1}
+rload11 tap11 load11 {tapindex==11 ? 1t : 1}
+rload12 tap12 load12 {tapindex==12 ? 1t : 1}
+rload13 tap13 load13 {tapindex==13 ? 1t : 1}
+rload14 tap14 load14 {tapindex==14 ? 1t : 1}
+rload15 tap15 load15 {tapindex==15 ? 1t : 1}
 xcs1 load1 vcm cap_cmim w=10u l=10u
 xcs2 load2 vcm cap_cmim w=10u l=10u
 xcs3 load3 vcm cap_cmim w=10u l=10u
@@ -114,3 +116,6 @@ ctap12 tap12 vss 20f
 ctap13 tap13 vss 20f
 ctap14 tap14 vss 20f
 ctap15 tap15 vss 20f
+* the reference pins' wire to the ladder ends, as in the macro
+cvrefp vrefp vss 20f
+cvrefn vrefn vss 20f

@@ -32,8 +32,8 @@ list).
      - serious
      - P1S shorts the preamp outputs at the start of P1, and P2 starts t_d
        after the falling CLK edge so that P1E is about 3.3 ns at 160 MS/s.
-     - memory term in the linearity and agreement benches; sndr and function
-       at every corner
+     - memory term in the linearity and agreement benches (not built); sndr
+       and function at every corner (met: 24.3 dB and 1 LSB at worst)
      - not built
    * - 2
      - Switches dead at mid-scale at the slow corner. A plain transmission
@@ -43,8 +43,8 @@ list).
      - P1 and P2 get a bootstrapped NMOS gate. P1E gates at VCM stay plain
        and PMOS-dominant.
      - switch bench at typical and slow (design notes); sndr and function at
-       slow
-     - open
+       slow (met: 24.3 dB, 1 LSB)
+     - met
    * - 3
      - Preamp gain below 6 at the fast corner, where gm/ID and RL are both
        lowest.
@@ -67,18 +67,21 @@ list).
      - Clock drive under-budgeted. About 4 pF of switched gate and wire puts
        power_40 at 1.13 to 1.36 mW against 1.2 mW.
      - serious
-     - Ladder of 1.6 kohm, switches sized to their loads, PMOS-dominant VCM
-       switches, every clock line budgeted from its netlist load.
-     - power_160 and power_40, with each supply printed
-     - open
+     - Ladder of 1.6 kohm in the plan (1.2 kohm since, for kickback),
+       switches sized to their loads, PMOS-dominant VCM switches, every
+       clock line budgeted from its netlist load.
+     - power_160 and power_40, with each supply printed (met: 2.63 and
+       0.83 mW at typical)
+     - met
    * - 6
      - Reference drop. 20 ohm sources against an 800 ohm ladder move the end
        taps by 10 mV, and a full-scale sine overloads the converter.
      - serious
-     - Ladder of 1.6 kohm (6 mV at each end), sine at -0.5 dBFS, INL by
-       endpoint fit.
-     - kickback at every corner; sndr; linearity
-     - open
+     - Ladder of 1.6 kohm in the plan, 1.2 kohm since (about 8 mV at each
+       end), sine at -0.5 dBFS, INL by endpoint fit.
+     - kickback at every corner (met: 1.87 mV at worst, with 1.2 kohm);
+       sndr (met); linearity (not built)
+     - not built
    * - 7
      - CI time. The runs that rows, samples, corners and faults imply come to
        about 260 CPU minutes.
@@ -86,7 +89,9 @@ list).
      - Per-run CPU targets (threshold 12 s and 20 s, converter 12 min), one
        search per tap in the linearity bench, CI time recorded at each
        landing.
-     - CI time in the closing note of each landing
+     - CI time in the closing note of each landing; the converter takes
+       about 12.6 min a run and the threshold bench 12 to 16 s, above the
+       targets of 12 min and 12 s
      - open
    * - 8
      - The decision bench could not measure. With a constant overdrive the SR
@@ -94,7 +99,8 @@ list).
      - moderate
      - After two full cycles the overdrive alternates every cycle around the
        measured threshold, and a missing crossing fails the run.
-     - decision_time
+     - decision_time (measures at five of six runs; at the slow corner and
+       speed 1 THERM misses the toggle, and the run fails as it should)
      - open
    * - 9
      - Hold time against latch integration. A gate-chain hold shrinks at
@@ -130,5 +136,7 @@ list).
      - The effective sampling instant is to be given for each speed in the
        port table and datasheet, measured with a near-Nyquist input at every
        corner.
-     - a sampling-instant figure of the converter bench at both speeds
-     - not built
+     - the converter bench prints the effective sampling delay
+       (sampling_delay_ns); it has run at 160 MS/s only, and the 40 MS/s
+       run with a near-Nyquist input is not made yet (own pending row)
+     - open

@@ -43,6 +43,9 @@ cwirep1eb p1eb vss 80f
 cwirep1s p1s vss 80f
 cwirep1sb p1sb vss 80f
 cwiredone done vss 10f
+* the reference pins reach the ladder ends over about 100 um each
+cwirevrefp vrefp vss 20f
+cwirevrefn vrefn vss 20f
 cwiretap1 tap1 vss 20f
 cwiretap2 tap2 vss 20f
 cwiretap3 tap3 vss 20f

@@ -23,16 +23,29 @@ or 40 MS/s at a quarter of the preamplifier current.
 ## Results
 
 All figures below come from the schematic (hand-written netlists with junction
-areas and estimated wire loads; no layout exists yet) and name the run that
-made them. The limits are the specification's.
+areas and estimated wire loads; no layout exists yet). Unless a row says
+otherwise they come from one whole run, `signoff run signoff/caurex.toml`
+(verdict SIGNOFF OPEN), and are read from its report and run logs. The limits
+are the specification's; "slow" is ss, 1.08 V, -20 C and "fast" is ff, 1.32 V,
+85 C.
 
-| Figure | Condition | Value | Limit | Run |
+| Figure | Condition | Value | Limit | Status |
 |---|---|---|---|---|
-| SNDR | typical, 160 MS/s, -0.5 dBFS sine at 61/128 of the clock | 26.1 dB | at least 23.5 dB | `make converter` (converter bench, typical) |
-| Largest code error | same record, 128 conversions | 1 LSB | at most 1 LSB | `make converter` |
-| Power | typical, 160 MS/s | 2.58 mW | at most 4.0 mW | `make power` (power bench, typical, speed 1) |
-| Power | typical, 40 MS/s | 0.78 mW | at most 1.2 mW | `make power` (power bench, typical, speed 0) |
-| Preamplifier gain | typical, speed 1 / speed 0 | 9.09 / 10.11 V/V | at least 6 | `make preamp` |
+| Largest code error | whole converter, 128 conversions of a -0.5 dBFS sine at 61/128 of the clock, 160 MS/s; typical, slow, fast | 1 / 1 / 1 LSB | at most 1 LSB | met |
+| SNDR | same records; typical, slow, fast | 26.1 / 24.3 / 26.1 dB | at least 23.5 dB | met |
+| SNDR, stretch | typical, 250 MS/s | 7.2 dB | at least 23.5 dB | missed |
+| Effective sampling delay | same records at 160 MS/s, typical, slow, fast (negative: before the CLK edge) | -0.137 / +0.067 / -0.172 ns | none | 40 MS/s not run |
+| Power | typical, 160 MS/s | 2.63 mW | at most 4.0 mW | met |
+| Power | typical, 40 MS/s | 0.83 mW | at most 1.2 mW | met |
+| Threshold error sigma | 30 mismatch samples, tap 8; typical, slow, fast at speed 1 | 8.7 / 9.4 / 14.1 mV | at most 3 mV | missed |
+| Threshold error sigma | same at speed 0 | 8.1 / 5.9 / 13.0 mV | at most 3 mV | missed |
+| Threshold error, no mismatch | typical, speed 1, tap 8 (`make threshold`) | +1.09 mV | none | |
+| Decision time | +-1 mV overdrive, STROBE to THERM at 90%; typical, slow, fast at speed 1 | 0.49 / no crossing / 0.33 ns | at most 1.5 ns | missed at slow |
+| Decision time | same at speed 0 | 0.49 / 0.86 / 0.33 ns | at most 1.5 ns | met |
+| Preamplifier gain | real load; typical, slow, fast at speed 1 | 9.09 / 10.22 / 7.97 V/V | at least 6 | met |
+| Preamplifier gain | same at speed 0 | 10.11 / 11.40 / 8.90 V/V | at least 6 | met |
+| Preamplifier gain | ff, 1.08 V, 85 C (own row); speed 1, speed 0 | 6.81 / 7.15 V/V | at least 6 | met |
+| Ladder kickback | VIN alternating rail to rail; typical, slow, fast | 1.29 / 1.22 / 1.87 mV | at most 2 mV | met |
 
 Every row of the specification is run by `signoff run signoff/caurex.toml`.
 Rows that are not met yet, and parts that are not built yet (the model, the

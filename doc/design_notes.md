@@ -114,6 +114,10 @@ the whole deck, and `set xtrtol=7` restores the analog default. The converter
 deck also runs at reltol = 1e-3 with a 200 ps largest step, which is ample for
 a 31.25 mV LSB.
 
+In the whole `signoff run` (eight runs at a time on eight cores) the four
+converter runs took about 12.6 min each from deck to post script, against a
+target of 12 min, and the spec check took 1077 s in all.
+
 ## Ladder kickback at the slow and fast corners
 
 The kickback bench (VIN alternating between the rails each conversion, taps
@@ -182,4 +186,22 @@ speed 0 (typical, 9 bisection steps, one-slice fixture of 219 MOS devices),
 against targets of 12 s and 20 s. Each step needs its own operating point and
 three busy clock edges. A 200 ps largest step is already set, reltol = 1e-3
 saved only 7%, and starting in autozero moved the threshold by 2.4 mV, so it
-was not taken.
+was not taken. `make threshold` (typical, speed 1, one thread) took 13 s after
+the reference-end capacitors went in; in the whole `signoff run` the median run
+was 12 s at speed 1 and 16 s at speed 0.
+
+## Reference ends without capacitance
+
+In the whole `signoff run` of the threshold row, three mismatch samples at the
+slow corner (sample 23 at speed 1, samples 4 and 25 at speed 0) stopped with a
+time step too small at the reference node, 0.6 to 0.8 ns after a rising CLK
+edge while the latch resolved near balance. The ladder's end nodes had no
+capacitance of their own: 20 ohm to the source and the rppd segment, so their
+time constant was femtoseconds against the picoseconds of the rest. The
+netlist had also left out the wire from the reference pins to the ladder ends.
+
+- Fix: 20 fF of wire on VREFP and VREFN in the macro and in the one-slice
+  fixture, like each tap. Run on their own decks, all three samples then ran
+  all nine bisection steps. The fixture's closed tap branch also went from
+  1 mohm to 1 ohm, about the tap's own wire, which alone had let sample 23 run
+  but not the other two.
