@@ -6,9 +6,6 @@ CONFIGS     := $(wildcard signoff/*.toml)
 BENCHES     := threshold decision preamp kickback converter power
 SIM         := signoff sim signoff/caurex.toml
 
-# one thread an ngspice run: the runs themselves fill the cores
-export OMP_NUM_THREADS := 1
-
 .PHONY: all cosim lint test pytest signoff pending sizing clean $(BENCHES) switch
 
 all: cosim
@@ -36,11 +33,12 @@ test: cosim pytest signoff pending
 pytest:
 	python3 -m pytest -q tests
 
+# signoff uses every core this process may run on, one for each ngspice run
 signoff: cosim
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $$(nproc) || exit 1; \
+		signoff run $$config || exit 1; \
 	done
 
 pending:

@@ -205,3 +205,14 @@ netlist had also left out the wire from the reference pins to the ladder ends.
   all nine bisection steps. The fixture's closed tap branch also went from
   1 mohm to 1 ohm, about the tap's own wire, which alone had let sample 23 run
   but not the other two.
+
+## CI ran one bench at a time
+
+An `export OMP_NUM_THREADS := 1` in the Makefile, meant to keep each ngspice
+run on one thread, also made `nproc` print 1, so `make signoff` passed `-j 1`
+and the clean-clone CI ran its 180 threshold runs one after another (120 of
+them in 24 min before it was stopped). signoff already gives each run one core
+and sets its OpenMP threads to match.
+
+- Fix: the export is gone, and `make signoff` no longer passes `-j`, so
+  signoff takes every core that the process may run on.
