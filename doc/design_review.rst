@@ -91,7 +91,8 @@ list).
        landing.
      - CI time in the closing note of each landing; the converter takes
        about 12.6 min a run and the threshold bench 12 to 16 s, above the
-       targets of 12 min and 12 s
+       targets of 12 min and 12 s; the whole CI took 18 min on 8 cores on a
+       clean clone at this landing
      - open
    * - 8
      - The decision bench could not measure. With a constant overdrive the SR
