@@ -161,8 +161,9 @@ def sampling_delay(record: Record, result: Conversions, span: float = 3e-9, step
         raise RecordError(
             f"{record.source}: the record does not cover {span * 1e9:g} ns around every sampling edge"
         )
+    vin = record[INPUT]
     scores = np.array(
-        [np.sum((result.codes - ideal_code(sample_at(time, record[INPUT], result.edges + delay))) ** 2) for delay in delays]
+        [np.sum((result.codes - ideal_code(sample_at(time, vin, result.edges + delay))) ** 2) for delay in delays]
     )
 
     # middle of the first stretch of best scores
