@@ -5,10 +5,14 @@ ENCODER_SRC := rtl/encoder_cosim.v rtl/encoder.sv
 CONFIGS     := $(wildcard signoff/*.toml)
 BENCHES     := threshold decision preamp kickback converter power
 SIM         := signoff sim signoff/caurex.toml
+BUDGET      := signoff sim design/budget.toml --schematic
+KLAYOUT     := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+SLICE_GDS   := build/gds/slice.gds
 
-.PHONY: all cosim lint test pytest signoff pending sizing clean $(BENCHES) switch
+.PHONY: all cosim lint layout layout-plot rules test pytest signoff pending sizing clean \
+	$(BENCHES) switch budget crossings converter40
 
-all: cosim
+all: cosim layout
 
 # ENCODER FOR D_COSIM
 cosim: $(BUILD_RTL)/encoder_cosim.so
@@ -27,14 +31,27 @@ lint:
 	verilator --lint-only -Wall --top-module encoder_cosim $(ENCODER_SRC)
 	yosys -q -p "read_slang rtl/encoder.sv; synth -top encoder"
 
+# SLICE LAYOUT
+# KLayout leaves with status 0 even when the script raised, so the GDS is removed first and tested for after
+layout:
+	rm -f $(SLICE_GDS)
+	$(KLAYOUT) -r layout/slice.py
+	test -f $(SLICE_GDS)
+
+layout-plot: layout
+	$(KLAYOUT) -r layout/plot.py
+
+rules: layout
+	python3 layout/rules.py $(SLICE_GDS)
+
 # TESTS
-test: cosim pytest signoff pending
+test: cosim pytest rules signoff pending
 
 pytest:
 	python3 -m pytest -q tests
 
 # signoff uses every core this process may run on, one for each ngspice run
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
@@ -56,6 +73,30 @@ threshold decision preamp kickback power:
 switch:
 	$(SIM) switch --corner typical
 	$(SIM) switch --corner slow
+
+# DESIGN RUNS
+# error-budget terms at the three corners, speed 1; results go into doc/design_notes.md
+budget:
+	for corner in typical slow fast; do \
+		$(BUDGET) latchoffset --corner $$corner --samples 30 --out build/budget/latch || exit 1; \
+		$(BUDGET) slicewave --corner $$corner --samples 0 --at speed=1 --out build/budget/wave || exit 1; \
+		$(BUDGET) memory --corner $$corner --samples 0 --at speed=1 --out build/budget/memory || exit 1; \
+	done
+	$(BUDGET) slicewave --corner typical --samples 30 --at speed=1 --out build/budget/wave
+
+# each block's shortest bench at the crossings that no locked corner combines
+crossings:
+	for corner in slow_hivdd slow_hot fast_lowvdd_cold slow_passives_fast fast_passives_slow; do \
+		for bench in preamp decision threshold kickback; do \
+			$(BUDGET) $$bench --corner $$corner --samples 0 --at speed=1 --out build/crossings/$$bench || exit 1; \
+		done; \
+	done
+
+# review case 12: the converter at 40 MS/s with a near-Nyquist input at every corner, about 50 min a corner
+converter40: cosim
+	for corner in typical slow fast; do \
+		$(SIM) converter --corner $$corner --samples 0 --at speed=0 --at fclk_mhz=40 --out build/converter40/$$corner || exit 1; \
+	done
 
 # SIZING TABLES
 sizing:

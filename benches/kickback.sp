@@ -22,8 +22,10 @@ rcm cmsrc vcm 20
 iibias vdd ibias 10u
 vspeed speed 0 {speed*vdd}
 
-* VIN steps at each falling CLK edge, inside P1, so every conversion samples the opposite rail
-vsrc src 0 pulse(0.35 0.85 {period/2} 100p 100p {period-100p} {2*period})
+* VIN steps a quarter period after each rising CLK edge, inside P1, so every conversion samples the
+* opposite rail. A 100 ps rail-to-rail step couples through the open P2 switches into the taps, and
+* one placed at the falling CLK edge landed 0.5 ns before the reference sampling edge (design notes).
+vsrc src 0 pulse(0.35 0.85 {period/4} 100p 100p {period-100p} {2*period})
 rsrc src vin 50
 * CLK starts high, so the operating point is found in autozero with every sampling capacitor
 * clamped. From a start in P2 the first clamp kicks the bias lines, which take some 20 ns to recover.

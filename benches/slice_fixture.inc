@@ -89,13 +89,13 @@ xcs15 load15 vcm cap_cmim w=10u l=10u
 
 * LINE LOADS OF THE OTHER 14 SLICES
 * each clock line gets the wire of the full row (80 fF) and 14/15 of the gate load of 15 slices
-cp1b p1b vss {80f+134.6f*14/15}
-cp2b p2b vss {80f+42.4f*14/15}
-cp2h p2h vss {80f+49.8f*14/15}
+cp1b p1b vss {80f+137.6f*14/15}
+cp2b p2b vss {80f+45.4f*14/15}
+cp2h p2h vss {80f+52.8f*14/15}
 cp1e p1e vss {80f+149.3f*14/15}
 cp1eb p1eb vss {80f+381.8f*14/15}
-cp1s p1s vss {80f+24.9f*14/15}
-cp1sb p1sb vss {80f+21.2f*14/15}
+cp1s p1s vss {80f+26.4f*14/15}
+cp1sb p1sb vss {80f+24.2f*14/15}
 cstrobe strobe vss {80f+142.0f*14/15}
 cstrobeb strobeb vss {80f+84.8f*14/15}
 cdone done vss 10f

@@ -1,14 +1,11 @@
 PYTHON ?= python3
 
-.PHONY: all size netlist tables
+.PHONY: all size tables
 
 all: size
 
 size:
 	$(PYTHON) size.py
-
-netlist:
-	$(PYTHON) size.py --netlist
 
 tables:
 	$(PYTHON) sweep.py

@@ -43,16 +43,21 @@ xd2 d1 d2 vdd vss cg_inv
 xd3 d2 donelateb vdd vss cg_inv
 
 * AUTOZERO HOLD-OVER (t_d)
-* P1E ends t_e before P1, so the reference is sampled with the input side still on the tap
-xtd1 ck td1 vdd vss cg_slow
-xtd2 td1 td2 vdd vss cg_slow
-xtd3 td2 td3 vdd vss cg_slow
-xtd4 td3 ckd1 vdd vss cg_slow
-xte ckd1 ckd2 vdd vss cg_slow
-xholde ckd1 ckb holdeb vdd vss cg_nand2
-xhold ckd2 ckb holdb vdd vss cg_nand2
-xp1eraw donelateb holdeb p1eraw vdd vss cg_nand2
-xp1raw donelateb holdb p1raw vdd vss cg_nand2
+* P1E runs from integration done to t_d after the falling CLK edge. The done path alone would end it
+* there only after the latch precharge and four gates, which at the slow corner ate 1 ns of P2.
+xtd1 ck ckd1 vdd vss cg_slow
+xckd1b ckd1 ckd1b vdd vss cg_inv
+xhold ckb ckd1b hold vdd vss cg_nand2
+xholdb hold holdb vdd vss cg_inv
+xp1eraw donelateb holdb p1eraw vdd vss cg_nor2 wn=1u wp=2u
+
+* P1 ENDS t_e AFTER P1E
+* P1 is P1E or P1E delayed, so the reference is sampled with the input side still on the tap
+* whichever of the hold and the done path ends P1E
+xp1erawb p1eraw p1erawb vdd vss cg_inv
+xte1 p1erawb te1 vdd vss cg_inv
+xte2 te1 p1erawdb vdd vss cg_inv
+xp1raw p1erawb p1erawdb p1raw vdd vss cg_nand2
 
 * NON-OVERLAP
 xp1rawb p1raw p1rawb vdd vss cg_inv
@@ -75,10 +80,10 @@ xp2b3 p2bmid p2b vdd vss cg_inv wn=6u wp=12u
 
 * P1E
 * p1eb carries 30 PMOS clamps of 6 and 3 um over 15 slices, about 0.5 pF with its wire
-xpe0 p1eraw p1int pe0 vdd vss cg_nand2 wn=2u wp=2u
-xpe1 pe0 pe1 vdd vss cg_inv wn=3u wp=6u
-xp1eb pe1 p1eb vdd vss cg_inv wn=8u wp=16u
-xp1e p1eb p1e vdd vss cg_inv wn=4u wp=8u
+xpe0 p1eraw p1int pe0 vdd vss cg_nand2 wn=4u wp=4u
+xpe1 pe0 pe1 vdd vss cg_inv wn=6u wp=12u
+xp1eb pe1 p1eb vdd vss cg_inv wn=16u wp=32u
+xp1e p1eb p1e vdd vss cg_inv wn=8u wp=16u
 
 * P1S
 * a 0.4 ns pulse at the start of P1, timed by two slow stages

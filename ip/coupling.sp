@@ -6,8 +6,9 @@ xccn latn outn cap_cmim w=5.8u l=5.8u
 
 * OUTPUT EQUALIZER (P1S)
 * erases the previous decision's swing before the offset is stored
-xmeqn outp p1s outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmeqp outp p1sb outn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the outputs sit near 0.77 V at the slow corner, where the PMOS carries most of the short
+xmeqn outp p1s outn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmeqp outp p1sb outn vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * LATCH INPUT CLAMPS (P1E)
 * about 3 kohm at the slow corner, so the clamp adds little to RL x Cc during autozero

@@ -2,7 +2,7 @@
 * CAPACITORS
 * 150 fF keeps kT/C near 0.17 mV, and the dummy on inm matches the load and the injection
 xcs inp bottom cap_cmim w=10u l=10u
-xcsdummy inm vcm cap_cmim w=10u l=10u
+xcsdummy inm bottomdummy cap_cmim w=10u l=10u
 
 * REFERENCE SWITCH (P1)
 * own bootstrap, because every tap sits at its own level
@@ -14,6 +14,13 @@ xmp1p bottom p1b tap vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 * p2h is the shared boosted gate from the input bootstrap at the top level
 xmp2n bottom p2h vin vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2p bottom p2b vin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* DUMMY SWITCHES
+* the kick of P1 and P2 reaches both preamp inputs alike, so it stays common mode
+xmp1nd bottomdummy tapgate vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1pd bottomdummy p1b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp2nd bottomdummy p2h vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp2pd bottomdummy p2b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * AUTOZERO CLAMPS (P1E)
 * PMOS-dominant, since 0.70 V leaves a small NMOS overdrive at the slow corner

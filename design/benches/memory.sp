@@ -1,0 +1,77 @@
+Caurex slice threshold after a sample at either rail, for the memory term of the error budget
+.include $ROOT/ip/sampler.sp
+.include $ROOT/ip/slice.sp
+.include $ROOT/benches/slice_fixture.inc
+
+* INPUT
+* vrail holds VIN at a rail through the second rising CLK edge and lets go at the falling edge after it
+vvin vinlevel 0 0.6
+.param railstep=0
+vrail vinsource vinlevel pwl(0 {railstep} {2*period} {railstep} {2*period+50p} 0)
+
+.ic v(xslice.inp)=0.7 v(xslice.inm)=0.7 v(xslice.latp)=0.7 v(xslice.latn)=0.7
+.option rshunt=1e9 noopiter noinit
+
+* THERM is read 1.5 ns after the third rising CLK edge, the decision that follows the rail sample
+.csparam tread={2.5*period+1.5n}
+.csparam idealtap={0.35+tapindex*0.03125}
+.csparam clockperiod={period}
+
+.control
+save v(therm) v(vdd)
+
+* THREE SEARCHES
+* from a steady input, after a sample at 0.35 V and after one at 0.85 V
+let search = 0
+while search lt 3
+  let low = idealtap - 0.03
+  let high = idealtap + 0.03
+  let step = 0
+  while step lt 9
+    let vin = (low + high) / 2
+    let rail = 0
+    if search eq 1
+      let rail = 0.35 - vin
+    end
+    if search eq 2
+      let rail = 0.85 - vin
+    end
+    alter vvin dc = $&vin
+    let tdelay = 2 * clockperiod
+    let tend = tdelay + 50e-12
+    alter @vrail[pwl] = [ 0 $&rail $&tdelay $&rail $&tend 0 ]
+    tran 10p $&tread 0 200p
+    let tlast = time[length(time) - 1]
+    if tlast lt 0.999 * tread
+      echo "memory: transient stopped at $&tlast s"
+      quit 1
+    end
+    let decision = v(therm)[length(time) - 1] gt 0.5 * v(vdd)[0]
+    echo "bisect $&search $&vin $&decision"
+    if decision
+      let high = vin
+    else
+      let low = vin
+    end
+    destroy all
+    let step = step + 1
+  end
+  if search eq 0
+    let steady = (low + high) / 2
+  end
+  if search eq 1
+    let afterlow = (low + high) / 2
+  end
+  if search eq 2
+    let afterhigh = (low + high) / 2
+  end
+  let search = search + 1
+end
+let memorylow = (afterlow - steady) * 1e3
+let memoryhigh = (afterhigh - steady) * 1e3
+let steadyerror = (steady - idealtap) * 1e3
+echo "steady_error_mv = $&steadyerror"
+echo "memory_low_mv = $&memorylow"
+echo "memory_high_mv = $&memoryhigh"
+.endc
+.end

@@ -1,0 +1,700 @@
+import os
+import re
+
+import pya
+
+ROOT = os.getcwd()
+BLOCK = globals().get("block", "slice")  # klayout -rd block=latch draws one block alone
+OUTPUT = os.path.join(ROOT, "build", "gds", f"{BLOCK}.gds")
+GRID = 0.005
+
+
+# KLayout ends with status 0 on sys.exit, so every refusal is an exception, which ends it with status 1
+class LayoutError(Exception):
+    pass
+
+
+# NETLIST
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumk])?(?![\w.])", re.I)
+NAME = re.compile(r"(?<![\w.])[a-z_]\w*", re.I)
+
+
+def evaluate(text, scope):
+    body = text.strip().strip("{}'")
+    body = NAME.sub(lambda match: repr(scope[match[0].lower()]), body)
+    body = NUMBER.sub(lambda match: repr(float(match[1] + (match[2] or "")) * SCALE.get((match[3] or "").lower(), 1)), body)
+    if re.search(r"[^\d.e+\-*/() ]", body):
+        raise ValueError(f"cannot evaluate {text!r}")
+    return eval(body, {"__builtins__": {}})
+
+
+def read_subckt(name):
+    path = os.path.join(ROOT, "ip", f"{name}.sp")
+    lines = open(path).read().replace("\n+", " ").splitlines()
+    found = None
+    for line in lines:
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            found = {"ports": [w.lower() for w in words[2:] if "=" not in w],
+                     "defaults": dict(w.lower().split("=", 1) for w in words[2:] if "=" in w), "elements": []}
+        elif words[0].lower() == ".ends":
+            if found:
+                return found
+        elif found is not None:
+            if words[0][0].lower() != "x":
+                raise ValueError(f"{path}: {words[0]} is not an instance of the kit or of a block")
+            nodes = [w.lower() for w in words[1:] if "=" not in w]
+            found["elements"].append((words[0].lower(), nodes[:-1], nodes[-1], dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)))
+    raise ValueError(f"{path} has no complete .subckt {name}")
+
+
+class Device:
+    def __init__(self, name, nodes, model, values, flip=False):
+        self.name, self.nodes, self.model, self.flip = name, nodes, model, flip
+        self.w = values["w"]
+        self.l = values["l"]
+        self.ng = int(round(values.get("ng", 1)))
+
+
+def flatten(name, nets, params, path, found):
+    part = read_subckt(name)
+    scope = {key: evaluate(value, {}) for key, value in part["defaults"].items()} | params
+    local = dict(zip(part["ports"], nets))
+    for element, nodes, model, values in part["elements"]:
+        wired = [local.get(node, path + node) for node in nodes]
+        if model in MODELS:
+            sizes = {key: evaluate(values[key], scope) for key in ("w", "l", "ng") if key in values}
+            found[path + element] = Device(path + element, wired, model, sizes)
+        else:
+            flatten(model, wired, {key: evaluate(value, scope) for key, value in values.items()}, f"{path}{element}.", found)
+    return part["ports"]
+
+
+PREFIXES = {"slice": "", "sampler": "xsampler.", "preamp": "xpreamp.", "coupling": "xcoupling.", "latch": "xlatch.", "srlatch": "xsr."}
+if BLOCK not in PREFIXES:
+    raise LayoutError(f"no block {BLOCK}; the blocks are {', '.join(PREFIXES)}")
+PREFIX = PREFIXES[BLOCK]
+DEVICES = {}
+PORTS = flatten(BLOCK, read_subckt(BLOCK)["ports"], {}, PREFIX, DEVICES)
+SUPPLIES = {"vdd", "vss"}
+LOCAL_PORTS = {"tap", "therm"} if BLOCK == "slice" else set()
+
+# FLOORPLAN
+# Rows run from the top, each a kind and its devices from the left. A pair in brackets is drawn as a
+# matched pair, a name after a tilde is drawn mirrored, a name in a list is split in two mirrored halves,
+# and a PMOS row splits into one well for each bulk net. The rows that carry a differential pair are
+# mirror images about their middle, with the p and n sides swapped.
+FLOORPLAN = [
+    ("cap", ["xsampler.xboot.xcb"]),
+    ("cap", [("xsampler.xcs", "xsampler.xcsdummy")]),
+    ("p", ["xsampler.xmclamppp", "xsampler.xmp2p", "xsampler.xmp1p", "xsampler.xboot.xmphip",
+           "xsampler.xboot.xmcharge", "xsampler.xboot.xmtop", "~xsampler.xmp1pd", "~xsampler.xmp2pd",
+           "~xsampler.xmclampmp"]),
+    ("n", ["xsampler.xmclamppn", "xsampler.xmp2n", "xsampler.xmp1n", "xsampler.xboot.xmphin",
+           "xsampler.xboot.xmkick", "xsampler.xboot.xmbottom", "xsampler.xboot.xmfollow", "xsampler.xboot.xmcascode",
+           "xsampler.xboot.xmoff", "~xsampler.xmp1nd", "~xsampler.xmp2nd", "~xsampler.xmclampmn"]),
+    ("n", [("xpreamp.xmp", "xpreamp.xmm")]),
+    ("n", ["xpreamp.xmtailslow", "xpreamp.xmtailfast"]),
+    ("p", ["xpreamp.xmbypassp", "xpreamp.xmbleedpfast", "xpreamp.xmbleedpslow", "~xpreamp.xmbleedmslow",
+           "~xpreamp.xmbleedmfast", "~xpreamp.xmbypassm"]),
+    ("res", [("xpreamp.xrloadp", "xpreamp.xrloadm"), ("xpreamp.xrslowp", "xpreamp.xrslowm")]),
+    ("cap", [("xcoupling.xccp", "xcoupling.xccn")]),
+    ("p", ["xcoupling.xmclamppp", ["xcoupling.xmeqp"], "~xcoupling.xmclampnp"]),
+    ("n", ["xcoupling.xmclamppn", ["xcoupling.xmeqn"], "~xcoupling.xmclampnn"]),
+    ("p", ["xlatch.xmdonepa", "xlatch.xmregpp", "xlatch.xmprep", ["xlatch.xmtail2"], "~xlatch.xmpren",
+           "~xlatch.xmregnp", "~xlatch.xmdonepb"]),
+    ("n", ["xlatch.xmdonena", "xlatch.xmresetp", "xlatch.xmregpn", ["xlatch.xmtail1"],
+           ("xlatch.xminp", "xlatch.xminn"), "~xlatch.xmregnn", "~xlatch.xmresetn", "~xlatch.xmdonenb"]),
+    ("p", ["xsr.xmp1b", "xsr.xmp1a", "~xsr.xmp2a", "~xsr.xmp2b", "xsr.xmbufp1", "xsr.xmbufp2"]),
+    ("n", ["xsr.xmn1b", "xsr.xmn1a", "~xsr.xmn2a", "~xsr.xmn2b", "xsr.xmbufn1", "xsr.xmbufn2"]),
+]
+
+
+def names(item):
+    if isinstance(item, tuple):
+        return item
+    return (item[0],) if isinstance(item, list) else (item.lstrip("~"),)
+
+
+# a block drawn alone keeps its own rows
+FLOORPLAN = [(kind, [item for item in items if names(item)[0].startswith(PREFIX)]) for kind, items in FLOORPLAN]
+FLOORPLAN = [(kind, items) for kind, items in FLOORPLAN if items]
+
+
+def planned():
+    for kind, items in FLOORPLAN:
+        for item in items:
+            yield from names(item)
+
+
+placed = list(planned())
+missing = sorted(set(DEVICES) - set(placed))
+unknown = sorted(set(placed) - set(DEVICES))
+twice = sorted({name for name in placed if placed.count(name) > 1})
+if missing or unknown or twice:
+    raise LayoutError(f"the floorplan does not match ip/*.sp: not placed {missing}, not in the netlist {unknown}, placed twice {twice}")
+
+# LAYERS
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell(BLOCK)
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "psd": (14, 0), "cont": (6, 0), "nwell": (31, 0),
+          "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+          "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "m4text": (50, 25)}
+LAYER = {key: layout.layer(*value) for key, value in LAYERS.items()}
+VIAS = {1: ("v1", "m1", "m2"), 2: ("v2", "m2", "m3"), 3: ("v3", "m3", "m4"), 4: ("v4", "m4", "m5")}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# A device drawn mirrored has every x taken to MIRROR - x, so it keeps its place in the row.
+MIRROR = None
+
+
+def mirrored(x):
+    return x if MIRROR is None else MIRROR - x
+
+
+def rect(layer, x1, y1, x2, y2):
+    x1, x2 = mirrored(x1), mirrored(x2)
+    top.shapes(LAYER[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def square(layer, x, y, width, height=None):
+    height = width if height is None else height
+    rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def via(level, x, y, below=(0.29, 0.29), above=(0.29, 0.29)):
+    cut, lower, upper = VIAS[level]
+    square(cut, x, y, 0.19)
+    square(lower, x, y, *below)
+    square(upper, x, y, *above)
+
+
+PCELLS = {}
+
+
+def pcell(name, params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in PCELLS:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise LayoutError(f"the kit has no PCell {name}")
+        PCELLS[key] = cell
+    return PCELLS[key]
+
+
+def um(value):
+    return f"{value * 1e6:.6g}u"
+
+
+def shapes(cell, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return []
+    boxes = {(box.left, box.bottom, box.right, box.top): box for box in (shape.dbbox() for shape in cell.shapes(index).each())}
+    return [boxes[key] for key in sorted(boxes)]
+
+
+def place(cell, x, y):
+    turn = pya.DTrans.R0 if MIRROR is None else pya.DTrans.M90
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, pya.DVector(snap(mirrored(x)), snap(y)))))
+
+
+# PINS AND CHANNELS
+# A pin is where a Metal3 stub starts and runs down to its net's Metal4 track in the channel under the row.
+class Row:
+    def __init__(self, kind):
+        self.kind, self.pins, self.bottom, self.keepout, self.plates = kind, [], 0.0, [], None
+
+
+STUB = 0.26
+TRACK = 0.3
+WIDE = 0.6
+PITCH = TRACK + 0.6  # pair nets and their shields
+CLOCK_GAP = 1.5  # from a clock trunk to a pair net's stub
+NETS = {node for device in DEVICES.values() for node in device.nodes}
+PAIRS = [pair for pair in (("inp", "inm"), ("inp", "inn"), ("xpreamp.midp", "xpreamp.midm"), ("outp", "outn"),
+                           ("latp", "latn"), ("xlatch.dip", "xlatch.din"), ("decidep", "decidem")) if set(pair) <= NETS]
+QUIET = {net for pair in PAIRS for net in pair}
+STATIC = ("vss", "vdd", "vcm", "nbias", "nbiasfast", "pbias", "pbiasfast", "speedb", None)
+PARTNER = {net: pair for pair in PAIRS for net in pair}
+CLOCKS = {"strobe", "strobeb", "p1e", "p1eb", "p1s", "p1sb", "p1b", "p2b", "p2h", "xsampler.tapgate", "xsampler.xboot.top",
+          "xsampler.xboot.bot", "xsampler.xboot.phi", "xsampler.xboot.mid"}
+
+
+def add_pin(row, net, x, y):
+    square("m3", x, y, STUB, 0.3)
+    row.pins.append((net, mirrored(x), y))
+
+
+def pair_units(items):
+    # A matched pair is drawn A B B A between two dummies whose every terminal is on the bulk, and LVS drops those.
+    # The second and fourth units are mirrored, so A and B each have a gate beside the other's and a drain
+    # beside a source. An odd finger count leaves the larger halves on the left.
+    devices = []
+    for item in items:
+        if isinstance(item, list):
+            devices += split(DEVICES[item[0]])
+            continue
+        if not isinstance(item, tuple):
+            flip = item.startswith("~")
+            device = DEVICES[item.lstrip("~")]
+            devices.append(unit(device, "", device.nodes, flip=flip) if flip else device)
+            continue
+        first, second = (DEVICES[name] for name in item)
+        matched_pair(first, second)
+        left, right = (first.ng + 1) // 2, first.ng // 2
+        finger = first.w / first.ng
+        dummy = [first.nodes[3]] * 4
+        devices += [unit(first, ".dummy", dummy, w=finger, ng=1),
+                    unit(first, ".1", first.nodes, w=finger * left, ng=left),
+                    unit(second, ".1", second.nodes, w=finger * left, ng=left, flip=True),
+                    unit(second, ".2", second.nodes, w=finger * right, ng=right),
+                    unit(first, ".2", first.nodes, w=finger * right, ng=right, flip=True),
+                    unit(first, ".dummy", dummy, w=finger, ng=1, flip=True)]
+    return [device for device in devices if device.ng > 0]
+
+
+def split(device):
+    # A device on the axis of a mirrored row is drawn as two halves, the second mirrored. When drain and
+    # source are the two sides of a pair they are swapped in the second half too, so each side sees the
+    # same neighbours.
+    drain, gate, source, bulk = device.nodes
+    nodes = [source, gate, drain, bulk] if PARTNER.get(drain) == PARTNER.get(source, ()) else device.nodes
+    if device.ng % 2 == 0:
+        sizes = {"w": device.w / 2, "ng": device.ng // 2}
+    elif device.ng == 1:
+        sizes = {"w": round(device.w * 1e8 / 2) / 1e8, "ng": 1}
+    else:
+        raise LayoutError(f"{device.name} has an odd number of fingers, {device.ng}, and cannot be split in halves")
+    return [unit(device, ".a", device.nodes, **sizes), unit(device, ".b", nodes, flip=True, **sizes)]
+
+
+def mos_row(row, names, y0):
+    kind = row.kind
+    devices = pair_units(names)
+    for device in devices:
+        if device.model != f"sg13_lv_{kind}mos":
+            raise LayoutError(f"{device.name} is {device.model}, not for a row of kind {kind}")
+        finger = device.w / device.ng
+        if finger < 0.3e-6 and round(finger * 1e9) % 10:
+            raise LayoutError(f"{device.name} has fingers of {finger * 1e6:g} um, which the PCell draws without contacts")
+        if kind == "n" and device.nodes[3] != "vss":
+            raise LayoutError(f"{device.name} has its bulk on {device.nodes[3]}, and NMOS sit in the substrate")
+    x = 1.5
+    if kind == "n":
+        tall = height(devices)
+        x = ptap(row, x, y0, tall) + 0.6
+        for device in devices:
+            x = mos(row, device, x, y0)
+        ptap(row, x + 0.2, y0, tall)
+        return
+
+    # one well for each run of devices on the same bulk, tied at both ends
+    groups = []
+    for device in devices:
+        if not groups or groups[-1][0] != device.nodes[3]:
+            groups.append((device.nodes[3], []))
+        groups[-1][1].append(device)
+    for bulk, members in groups:
+        tall = height(members)
+        start = x
+        x = ntap(row, bulk, x, y0, tall) + 0.6
+        for device in members:
+            x = mos(row, device, x, y0)
+        end = ntap(row, bulk, x - 0.2, y0, tall)
+        rect("nwell", start - 0.4, y0 - 0.95, end + 0.4, y0 + tall + 0.4)
+        x = end + 2.8
+
+
+def height(devices):
+    return max(1.0, max(device.w / device.ng * 1e6 for device in devices))
+
+
+def ptap(row, x, y0, tall):
+    place(pcell("ptap1", {"w": "0.78u", "l": um(tall * 1e-6), "Calculate": "R,A"}), x, y0)
+    via(1, x + 0.39, y0 + tall / 2, above=(0.26, 0.6))
+    via(2, x + 0.39, y0 + tall / 2, below=(0.26, 0.6), above=(STUB, 0.3))
+    add_pin(row, "vss", x + 0.39, y0 + tall / 2)
+    return x + 0.78
+
+
+def ntap(row, bulk, x, y0, tall):
+    place(pcell("ntap1", {"w": "1u", "l": um(tall * 1e-6), "Calculate": "R,A"}), x, y0)
+    via(1, x + 0.5, y0 + tall / 2, above=(0.26, 0.6))
+    via(2, x + 0.5, y0 + tall / 2, below=(0.26, 0.6), above=(STUB, 0.3))
+    add_pin(row, bulk, x + 0.5, y0 + tall / 2)
+    return x + 1.0
+
+
+def mos(row, device, x, y0):
+    drain, gate, source = device.nodes[:3]
+    cell = pcell("nmos" if device.model.endswith("nmos") else "pmos",
+                 {"w": um(device.w), "l": um(device.l), "ng": str(device.ng), "model": device.model})
+    activ = max(shapes(cell, "activ"), key=lambda box: box.width() * box.height())
+    left = x - activ.left
+    finger = activ.height()
+    strips = [box for box in shapes(cell, "m1") if box.bottom >= activ.bottom - 1e-6 and box.top <= activ.top + 1e-6]
+    fingers = [box for box in shapes(cell, "poly") if box.bottom < activ.bottom]
+    if len(strips) != device.ng + 1 or len(fingers) != device.ng:
+        raise LayoutError(f"the PCell of {device.name} has {len(strips)} contact strips and {len(fingers)} gates")
+    end = left + strips[-1].center().x + 1.1
+    global MIRROR
+    if device.flip:
+        MIRROR = snap(x + end)
+    place(cell, left, y0)
+    centers = [left + box.center().x for box in strips]
+
+    # source and drain straps
+    if device.ng == 1:
+        heights = [finger / 2, finger / 2]
+    elif finger >= 0.85:
+        heights = [finger - 0.2, 0.2]
+    else:
+        raise LayoutError(f"{device.name} has {device.ng} fingers of {finger:g} um, too short for two straps")
+    for index, center in enumerate(centers):
+        level = y0 + heights[index % 2]
+        via(1, center, level, below=(0.29, 0.36), above=(0.26, 0.6) if device.ng == 1 else (0.26, 0.26))
+    for side, net in ((0, drain), (1, source)):
+        level = y0 + heights[side]
+        ends = centers[side::2]
+        if device.ng > 1:
+            rect("m2", min(ends[0] - 0.15, ends[-1] - 0.3), level - 0.13, max(ends[-1] + 0.15, ends[0] + 0.3), level + 0.13)
+        via(2, ends[0], level, below=(0.26, 0.26 if device.ng > 1 else 0.6), above=(STUB, 0.3))
+        add_pin(row, net, ends[0], level)
+
+    # gate bus under the fingers
+    xg = centers[-1] + 0.5
+    yg = y0 - 0.48
+    for box in fingers:
+        rect("poly", left + box.left, y0 + box.bottom, left + box.right, yg)
+    rect("poly", left + fingers[0].left, yg - 0.15, xg + 0.15, yg + 0.15)
+    square("cont", xg, yg, 0.16)
+    square("m1", xg, yg, 0.36)
+    via(1, xg, yg, below=(0.36, 0.36), above=(0.26, 0.6))
+    via(2, xg, yg, below=(0.26, 0.6), above=(STUB, 0.3))
+    add_pin(row, gate, xg, yg)
+    row.bottom = min(row.bottom, yg - 0.5)
+    if MIRROR is None:
+        return end
+
+    # a mirrored device ends in its diffusion, not its gate contact
+    MIRROR = None
+    return end + 0.7
+
+
+def unit(device, suffix, nodes, flip=False, **sizes):
+    values = {"w": device.w, "l": device.l, "ng": device.ng} | sizes
+    return Device(device.name + suffix, nodes, device.model, values, flip)
+
+
+def matched_pair(first, second):
+    if (first.model, first.w, first.l, first.ng) != (second.model, second.w, second.l, second.ng):
+        raise LayoutError(f"{first.name} and {second.name} are drawn as a matched pair, and differ in size")
+
+
+def cap_units(items):
+    # a pair becomes two unit arrays, A B B A with a dummy unit at each end, and the units sum to each capacitor
+    units = []
+    for item in items:
+        if not isinstance(item, tuple):
+            units.append(DEVICES[item])
+            continue
+        first, second = (DEVICES[name] for name in item)
+        matched_pair(first, second)
+        half = round(first.w * 1e8 / 2) / 1e8
+        dummy = unit(first, ".dummy", ["vss", "vss"], w=DUMMY_CAP)
+        units += [dummy, unit(first, ".1", first.nodes, w=half), unit(second, ".1", second.nodes, w=half),
+                  unit(second, ".2", second.nodes, w=half), unit(first, ".2", first.nodes, w=half), dummy]
+    return units
+
+
+DUMMY_CAP = 2.5e-6
+
+
+def cap_row(row, items, y0):
+    x = 1.0
+    units = cap_units(items)
+    for device in units:
+        if device.model != "cap_cmim":
+            raise LayoutError(f"{device.name} is {device.model}, not a cap_cmim")
+        top_plate, bottom_plate = device.nodes[:2]
+        width, length = device.w * 1e6, device.l * 1e6
+        x += 0.6
+        cell = pcell("cmim", {"w": um(device.w), "l": um(device.l)})
+        place(cell, x, y0)
+        plate = shapes(cell, "tm1")[0]
+
+        # bottom plate on Metal5 at the left corner
+        xb = x - 0.3
+        rect("m5", xb - 0.3, y0 - 0.6, xb + 0.3, y0 - 1.46)
+        via(4, xb, y0 - 1.15, below=(0.29, 0.29), above=(0.6, 0.6))
+        via(3, xb, y0 - 1.15, below=(STUB, 0.3), above=(0.29, 0.5))
+        add_pin(row, bottom_plate, xb, y0 - 1.15)
+
+        # top plate through TopVia1 at the right corner
+        # the tab is flush with the right edge of the plate's TopMetal1, which the PCell sets by its Vmim grid
+        xt = x + plate.right - 0.85
+        rect("tm1", x + plate.right - 1.7, y0 + plate.bottom + 1.0, x + plate.right, y0 - 1.78)
+        square("tv1", xt, y0 - 1.15, 0.42)
+        square("m5", xt, y0 - 1.15, 0.62)
+        via(4, xt, y0 - 1.15, below=(0.29, 0.29), above=(0.62, 0.62))
+        via(3, xt, y0 - 1.15, below=(STUB, 0.3), above=(0.29, 0.5))
+        add_pin(row, top_plate, xt, y0 - 1.15)
+
+        # no trunk runs under a plate, where it would couple to one side only
+        row.keepout.append((None, x + width / 2, width / 2 + 0.6, y0 - 0.6, y0 + length + 0.6))
+        x += width + 0.6 + 1.1
+    row.bottom = y0 - 2.0
+    row.plates = (0.0, x, row.bottom, y0 + max(device.l for device in units) * 1e6 + 0.6)
+
+
+def res_row(row, pairs, y0):
+    # Each resistor is an even number of straight segments, so both of its ends are at the bottom. The two
+    # resistors of a pair interleave A B B A; neighbours of one chain are joined on Metal1, and a joint that
+    # has to pass over the other chain's heads is on Metal2.
+    shortest = min(DEVICES[name].l for pair in pairs for name in pair) * 1e6
+    x = 1.0
+    for pair in pairs:
+        first, second = (DEVICES[name] for name in pair)
+        for device in (first, second):
+            if device.model != "rppd":
+                raise LayoutError(f"{device.name} is {device.model}, not an rppd")
+        matched_pair(first, second)
+        count = max(2, 2 * round(first.l * 1e6 / shortest))
+        # LVS sums the bodies of the series segments, so the heads that each segment adds are not taken off.
+        # A segment is kept on the 10 nm grid, or the PCell draws its body off the 5 nm drawing grid.
+        segment = round(first.l / count / 1e-8) * 1e-8
+        cell = pcell("rppd", {"w": um(first.w), "l": um(segment), "b": "0"})
+        low, high = shapes(cell, "m1")[0], shapes(cell, "m1")[-1]
+        order = "ABBA" * (count // 2)
+        centers = {"A": [], "B": []}
+        for letter in order:
+            place(cell, x, y0)
+            centers[letter].append(x + low.center().x)
+            x += 1.4
+        spans = {}
+        for letter, device in (("A", first), ("B", second)):
+            column = centers[letter]
+            for index in range(count - 1):
+                head = high if index % 2 == 0 else low
+                left, right = column[index], column[index + 1]
+                if right - left < 1.5:
+                    rect("m1", left - 0.23, y0 + head.bottom, right + 0.23, y0 + head.top)
+                    continue
+                level = y0 + head.center().y
+                via(1, left, level, below=(0.46, 0.3), above=(0.29, 0.26))
+                via(1, right, level, below=(0.46, 0.3), above=(0.29, 0.26))
+                rect("m2", left - 0.145, level - 0.13, right + 0.145, level + 0.13)
+                spans.setdefault(head is high, []).append((left, right))
+            for center, net in ((column[0], device.nodes[0]), (column[-1], device.nodes[1])):
+                level = y0 + low.center().y
+                via(1, center, level, below=(0.46, 0.3), above=(0.26, 0.6))
+                via(2, center, level, below=(0.26, 0.6), above=(STUB, 0.3))
+                add_pin(row, net, center, level)
+                if any(left < center < right for left, right in spans.get(False, [])):
+                    raise LayoutError(f"a Metal2 joint of {pair} passes over the end of {device.name}")
+        x += 0.9
+    row.bottom = y0 + low.bottom - 0.9
+
+
+# ROWS
+rows = []
+y = 0.0
+for kind, items in FLOORPLAN:
+    row = Row(kind)
+    if kind in "np":
+        tall = height(pair_units(items))
+        y0 = y - tall - (0.6 if kind == "p" else 0.3)
+        mos_row(row, items, y0)
+    elif kind == "cap":
+        tall = max(device.l for device in cap_units(items)) * 1e6
+        y0 = y - tall - 0.8
+        cap_row(row, items, y0)
+    else:
+        shortest = min(DEVICES[name].l for pair in items for name in pair) * 1e6
+        y0 = y - shortest / 2 - 1.5
+        res_row(row, items, y0)
+    rows.append(row)
+
+    # channel
+    # Both nets of a pair sit on neighbouring tracks between two Vss shields, so each sees the other and one
+    # shield, and every stub that crosses one crosses the other.
+    nets = {pin[0] for pin in row.pins}
+    pairs = [pair for pair in PAIRS if set(pair) <= nets]
+    singles = sorted(nets - {net for pair in pairs for net in pair},
+                     key=lambda net: (net not in PORTS, min(pin[1] for pin in row.pins if pin[0] == net)))
+    level = row.bottom - 0.3
+    row.tracks, row.shields = {}, []
+    if pairs:
+        level -= TRACK / 2
+        row.shields.append(level)
+        for pair in pairs:
+            for net in (pair[0], "", pair[1], ""):
+                level -= PITCH
+                if net:
+                    row.tracks[net] = level
+                else:
+                    row.shields.append(level)
+        level -= TRACK / 2 + 0.3
+    for net in singles:
+        wide = WIDE if net in SUPPLIES else TRACK
+        level -= wide / 2
+        row.tracks[net] = level
+        level -= wide / 2 + 0.3
+    y = level - 0.5
+
+# STUBS
+occupied = [box for row in rows for box in row.keepout]
+for row in rows:
+    xs = sorted(pin[1] for pin in row.pins)
+    for a, b in zip(xs, xs[1:]):
+        if b - a < STUB + 0.21 - 1e-6:
+            raise LayoutError(f"two stubs {b - a:.3f} um apart at x = {a:.3f} in a row of kind {row.kind}")
+    # a stub of the upper net of a pair runs on past its track to the lower one, so both sides have stubs
+    # of one length beside the same neighbours
+    for net, x, level in row.pins:
+        track = row.tracks[net]
+        end = min([track] + [row.tracks[other] for other in PARTNER.get(net, ()) if other in row.tracks])
+        rect("m3", x - STUB / 2, level + 0.15, x + STUB / 2, end - 0.15)
+        via(3, x, track, below=(STUB, 0.3), above=(0.29, 0.29))
+        occupied.append((net, x, STUB / 2, end - 0.15, level + 0.15))
+
+# TRUNKS
+# A net with tracks in several channels gets one vertical Metal3 trunk, at the leftmost place where it
+# clears every stub and every other trunk over its whole span. The two nets of a pair get neighbouring
+# Metal5 trunks of one length between Vss shields instead, which pass over the rows, so their tracks
+# stay short. Metal5 is the bottom plate of the MIM capacitors, so these trunks keep out of cap rows.
+channels = {}
+for row in rows:
+    for net in row.tracks:
+        channels.setdefault(net, []).append(row)
+shield_levels = sorted(level for row in rows for level in row.shields)
+vss_levels = sorted(shield_levels + [row.tracks["vss"] for row in rows if "vss" in row.tracks])
+
+
+def span(nets):
+    levels = [row.tracks[net] for net in nets for row in channels[net]]
+    return min(levels) - 0.2, max(levels) + 0.2
+
+
+def free(net, x, half, low, high):
+    return not any(abs(x - other) < half + other_half + clearance(net, owner) and bottom < high + 0.3 and low - 0.3 < roof
+                   for owner, other, other_half, bottom, roof in occupied)
+
+
+def clearance(net, owner):
+    if {net, owner} & QUIET and {net, owner} & CLOCKS:
+        return 0.25 + CLOCK_GAP
+    return 0.25
+
+
+def leftmost(net, offsets, half, low, high):
+    x = 1.0
+    while not all(free(net, x + offset, half, low, high) for offset in offsets):
+        x += 0.05
+    return x
+
+
+def trunk(net, x, low, high, levels, wide):
+    occupied.append((net, x, wide / 2, low, high))
+    rect("m3", x - wide / 2, low, x + wide / 2, high)
+    for level in levels:
+        via(3, x, level, below=(wide, 0.4), above=(0.4, wide))
+
+
+upper = [("vss", (left + right) / 2, (right - left) / 2, bottom, roof)
+         for left, right, bottom, roof in (row.plates for row in rows if row.plates)]
+
+
+def upper_free(x, low, high):
+    return not any(abs(x - other) < TRACK / 2 + half + 0.3 and bottom < high + 0.3 and low - 0.3 < roof
+                   for owner, other, half, bottom, roof in upper)
+
+
+# Metal5 couples to the Metal3 under it, so a pair's trunks pass over no stub of a switching net.
+def quiet_below(pair, x, low, high):
+    return not any(abs(x - other) < TRACK / 2 + half + 0.3 and bottom < high and low < roof
+                   for owner, other, half, bottom, roof in occupied if owner not in STATIC + pair)
+
+
+trunk_x = {}
+for pair in PAIRS:
+    if not all(len(channels.get(net, [])) > 1 for net in pair):
+        continue
+    low, high = span(pair)
+    guarded = [level for level in shield_levels if low - PITCH - 0.2 <= level <= high + PITCH + 0.2]
+    shield_low, shield_high = min(guarded + [low]) - 0.15, max(guarded + [high]) + 0.15
+    x = 1.0
+    while not (all(upper_free(x + index * PITCH, shield_low, shield_high) for index in range(5))
+               and all(quiet_below(pair, x + index * PITCH, low, high) for index in (1, 3))):
+        x += 0.05
+    for index, net in enumerate(("vss", pair[0], "vss", pair[1], "vss")):
+        at = x + index * PITCH
+        levels = guarded if net == "vss" else [row.tracks[net] for row in channels[net]]
+        bottom, roof = (shield_low, shield_high) if net == "vss" else (low, high)
+        upper.append((net, at, TRACK / 2, bottom, roof))
+        occupied.append((net, at, TRACK / 2, bottom, roof))
+        rect("m5", at - TRACK / 2, bottom, at + TRACK / 2, roof)
+        for level in levels:
+            via(4, at, level, below=(0.29, 0.29), above=(TRACK, 0.4))
+        if net != "vss":
+            trunk_x[net] = at
+
+trunked = sorted((net for net in channels if len(channels[net]) > 1 and net not in trunk_x),
+                 key=lambda net: span([net])[0] - span([net])[1])
+for net in trunked:
+    wide = WIDE if net in SUPPLIES else TRACK
+    low, high = span([net])
+    levels = [row.tracks[net] for row in channels[net]]
+    if net == "vss":
+        low, high = min(low, vss_levels[0] - 0.2), max(high, vss_levels[-1] + 0.2)
+    x = leftmost(net, [0.0], wide / 2, low, high)
+    trunk_x[net] = x
+    trunk(net, x, low, high, levels, wide)
+    if net == "vss":
+        for level in shield_levels:
+            via(3, x, level, below=(wide, 0.3), above=(wide, 0.3))
+if shield_levels and "vss" not in trunk_x:
+    raise LayoutError("the shields need a Vss trunk, and Vss reaches only one channel")
+
+# TRACKS
+width = max(x + half for owner, x, half, bottom, roof in occupied + upper) + 1.0
+for row in rows:
+    for level in row.shields:
+        rect("m4", 0.0, level - TRACK / 2, width, level + TRACK / 2)
+    for net, level in row.tracks.items():
+        wide = WIDE if net in SUPPLIES else TRACK
+        group = PARTNER[net] if net in PARTNER and all(other in row.tracks for other in PARTNER[net]) else (net,)
+        xs = [pin[1] for pin in row.pins if pin[0] in group] + [trunk_x[other] for other in group if other in trunk_x]
+        if net in PORTS and net not in LOCAL_PORTS:
+            start, end = 0.0, width
+        else:
+            start, end = min(xs) - 0.3, max(xs) + 0.3
+        rect("m4", start, level - wide / 2, end, level + wide / 2)
+
+# PORT LABELS
+for net in PORTS:
+    if net not in channels:
+        raise LayoutError(f"port {net} reaches no device")
+    row = channels[net][0]
+    x = 0.5 if net not in LOCAL_PORTS else min(pin[1] for pin in row.pins if pin[0] == net)
+    top.shapes(LAYER["m4text"]).insert(pya.DText(net, snap(x), snap(row.tracks[net])))
+
+# OUTPUT
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+for cell in list(layout.each_cell()):
+    if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
+        cell.delete()
+layout.write(OUTPUT)
+box = top.dbbox()
+print(f"{BLOCK}: {box.width():.2f} um wide, {box.height():.2f} um tall, {len(DEVICES)} devices, {len(trunked)} trunks, {OUTPUT}")

@@ -1,0 +1,3 @@
+* slice cut short
+.subckt slice inp inm vss
+Cw0 inp vss ten

@@ -149,35 +149,93 @@ corner, because the preamp inputs and the latch side of Cc float at DC.
   `.option rshunt=1e9 noopiter`, and the operating point is then the end of a
   P2 that tracked VIN, so the first autozero after the first edge is a real one.
 
-## Threshold sigma far above the budget (open)
+## Threshold sigma far above the budget
 
-With mismatch on, three seeds of the threshold bench at typical gave +9.1,
-+7.4 and -13.4 mV at speed 1 (+8.2, +6.6 and -12.7 mV at speed 0), a sigma near
-12 mV against the specification's 3 mV. Two terms of the error budget are off:
+The first cut gave a threshold sigma of 8.7 mV at typical and 14.1 mV at fast
+(30 samples, tap 8, speed 1) against the specification's 3 mV. Two terms of the
+error budget were off:
 
-- The sampling divider is 0.40, not 0.72. The preamp pair (40 um x 0.35 um a
-  side, sized for gm/ID near 19 at the fast corner) has about as much gate
-  capacitance as Cs, Miller included. The gain from VIN to the latch input is
-  then only about 3.2 at typical.
-- The latch offset is near 40 mV, not 7 mV. In seed 3 at 40 MS/s the latch
-  input sat 45 mV from balance at the measured threshold. The 4 um x 0.3 um
-  input pair alone is about 5 mV, so the regeneration stage (minimum-length
-  devices of 1 and 2 um) dominates, because the input stage integrates for so
-  short a time that it gives little gain ahead of it.
+- The sampling divider was 0.40, not 0.72. The preamp pair (40 um x 0.35 um a
+  side) had about as much gate capacitance as Cs, Miller included.
+- The latch offset was near 40 mV. A sweep of the first latch alone at 1 mV of
+  input showed its outputs leaving ground after only 43 mV of fall on dip at
+  typical. The 1 um pull-downs that dip and din drive lost to the cross-coupled
+  PMOS long before the input stage had integrated, so the regeneration stage's
+  own mismatch decided.
 
-Both belong to the mismatch closure that follows this first cut. The row
-threshold_sigma stays on the pending list until then.
+Fix, each step measured with `make budget` (design/budget.toml) and the
+threshold bench:
 
-## Preamp still slewing at the strobe at the slow corner (open)
+- Latch. The pull-downs driven by dip and din went to 6 um x 0.5 um, the
+  cross-coupled devices to 3 um (NMOS) and 6 um (PMOS) at 0.3 um, and the input
+  pair to 8 um x 0.4 um. The latch offset referred to the preamp output, through
+  Cc from 14 kohm, went from 20.7 mV to 4.7 mV at typical (30 samples). For
+  power the second stage was then trimmed to 4 um x 0.4 um pull-downs and 2 um and
+  4 um cross-coupled devices at 0.25 um, which gives 5.1, 4.7 and 6.3 mV at
+  typical, slow and fast.
+- Preamp. The pair is 10 um x 0.45 um a side, 110 uA of tail at speed 1 (30 uA
+  at speed 0), two thirds of each side from PMOS bleed sources, RL = 20 kohm.
+  The gain from VIN to the latch input at the strobe (G) is 5.1, 5.0 and 3.3 at
+  typical, slow and fast (slicewave bench).
+- The threshold sigma (threshold bench, 30 samples, schematic) is now 1.45,
+  1.28 and 1.90 mV at typical, slow and fast at speed 1, and 1.06, 0.92 and
+  1.50 mV at speed 0.
 
-At ss, 1.08 V, -20 C and 160 MS/s the latch input was still moving when the
-strobe fired (-65, -33 and -4.6 mV at 9.3, 9.5 and 9.6 ns, strobe at 9.57 ns),
-so the threshold depended on the previous conversions. The threshold bench gave
-+15.4 mV of error there, and in continuous running the decision bench saw THERM
-miss a +1 mV toggle, so decision_time misses at the slow corner and speed 1. P2
-is about 2.2 ns at typical (not yet measured at the slow corner), against the six
-tracking time constants that the plan asks for. This stays open with
-decision_time and threshold_sigma.
+## Bleed sources in triode at the fast corner
+
+With the smaller pair the preamp gain at ff, 85 C fell to 4.9 (preamp bench).
+An operating point there showed why: the PMOS bleed sources of L = 1 um had only
+0.24 V across them and 37 uS of gds, more than the load itself (69 uS) and the
+pair (29 uS).
+
+- Fix: bleed sources of L = 2 um in 8 um fingers, with the PMOS diode of the
+  bias block matched to them, a pair of L = 0.45 um for its gds, and a drop of
+  about 0.3 V. The gain is now 8.1, 9.3 and 6.7 at typical, slow and fast
+  (speed 1) and 6.65 at ff, 1.08 V, 85 C.
+
+## P2 too short at the slow corner
+
+At ss, 1.08 V, -20 C the first cut started P2 only 0.86 ns before the strobe.
+With the dummy-side switches in, the slice waveform (slicewave bench, VIN 1 mV
+above tap 8) still left -34 mV on the latch input at the strobe. Three causes
+were found on the waveform, one after the other:
+
+- The hold-over delay of four long-channel pairs stretched at the slow corner.
+  It is one pair now.
+- With that shorter hold, P1E and P1 both ended on the done path after the
+  falling CLK edge, at the same instant, so t_e was lost and P1E was still half
+  on when P1 opened. P1 is now P1E or P1E two gates later, so it always ends
+  t_e after P1E.
+- P1E ended only when the replica latch had precharged and four gates later,
+  1.8 ns after the falling CLK edge at slow. It now ends t_d after that edge
+  whichever comes first, through a gate on the clock and its delayed copy.
+
+P2 now starts 1.71, 2.19 and 2.43 ns before the strobe at slow, typical and
+fast, and P1E lasts 2.23, 2.55 and 2.72 ns.
+
+## Input bootstrap slow to boost
+
+The same waveform showed the shared P2 gate line taking 0.6 ns to rise at the
+slow corner, so the P2 switch conducted through its PMOS alone at first. The
+main bottom plate, at 0.5 V after the P1 charge injection, then recovered more
+slowly than the dummy's at VCM, and the preamp saw -25 mV of differential kick.
+The capacitor's bottom plate floated as the gate line took charge from it, fell
+to -0.27 V, and the follower only turned on once the gate cleared VIN by a
+threshold.
+
+- Fix: a plain NMOS on the positive phase lifts the bottom plate towards IN at
+  once (three devices more in every bootstrap, with an inverter for the phase),
+  and the precharge PMOS is twice as wide. The gate line now rises in 0.35 ns,
+  and the latch input at the strobe is -5 mV with VIN on the tap at slow
+  (gain 5.0), against -37 mV before.
+
+## Latch input still moving at the strobe (slow corner)
+
+After those fixes the latch input still moves by 14 mV over the last 0.5 ns
+before the strobe at the slow corner, speed 1 (2.3 mV at typical). The preamp
+tracks with about 0.57 ns there (preamp bench), and P2 leaves 1.7 ns. Referred
+to VIN that is a shift of about 1 mV, the same every cycle, so it moves the
+mean threshold and not its sigma.
 
 ## Threshold bench run time
 
