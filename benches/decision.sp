@@ -25,9 +25,9 @@ vtoggle vinsource vinlevel pulse(0 0 {2*period} 50p 50p {period-50p} {2*period})
 save v(therm) v(strobe) v(vdd)
 
 * THRESHOLD SEARCH
-* fresh start each step, THERM read 1.5 ns after the second rising CLK edge;
+* fresh start each step, THERM read 2 ns after the second rising CLK edge, as in the threshold bench;
 * 7 steps over 50 mV leave a 0.4 mV bracket, well inside the 1 mV overdrive
-let tread = 1.5 * clockperiod + 1.5e-9
+let tread = 1.5 * clockperiod + 2e-9
 let low = idealtap - 0.025
 let high = idealtap + 0.025
 let ones = 0

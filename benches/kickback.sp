@@ -30,6 +30,8 @@ rsrc src vin 50
 * CLK starts high, so the operating point is found in autozero with every sampling capacitor
 * clamped. From a start in P2 the first clamp kicks the bias lines, which take some 20 ns to recover.
 vclkgen clkgen 0 pulse({vdd} 0 {period/2} 50p 50p {period/2-50p} {period})
+* the P1E latch of the clock generator holds its state while CLK is high, so it is started set
+.ic v(xdut.xclockgen.p1eraw)={vdd} v(xdut.xclockgen.p1eheld)=0
 rclk clkgen clk 50
 
 * DEVICE

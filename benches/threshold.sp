@@ -14,8 +14,9 @@ vvin vinsource 0 0.6
 .ic v(xslice.inp)=0.7 v(xslice.inm)=0.7 v(xslice.latp)=0.7 v(xslice.latn)=0.7
 .option rshunt=1e9 noopiter noinit
 
-* THERM is read 1.5 ns after the second rising CLK edge, the first decision that follows an autozero on the tap
-.csparam tread={1.5*period+1.5n}
+* THERM is read 2 ns after the second rising CLK edge, the first decision that follows an autozero on the tap.
+* The strobe follows CLK by four inverters, so a decision near balance at the slow corner can end after 1.5 ns.
+.csparam tread={1.5*period+2n}
 .csparam idealtap={0.35+tapindex*0.03125}
 
 .control

@@ -4,8 +4,8 @@
 * the pin itself is the NMOS gate line that the slices take as nbias
 xmndiode ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnref pbias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* the PMOS diode matches the 8 um x 2 um bleed fingers of the preamp
-xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* the PMOS diode matches the bleed fingers of the preamp at L = 1.5 um
+xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=6u l=1.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * SPEED SELECT
 xmspeedn speedb speed vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

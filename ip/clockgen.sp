@@ -32,9 +32,23 @@ xck ckb ck vdd vss cg_inv wn=2u wp=4u
 * 16 latch tails and precharge gates with their wire, about 250 fF on strobe and 180 fF on strobeb
 * strobeb is one stage from CLK and strobe two, so the regeneration tail is on before the input
 * stage starts to discharge and off before it is precharged again
-xs1 clk s1 vdd vss cg_inv wn=2u wp=4u
+* The strobe ends a fixed gate delay after integration done, not at the falling CLK edge, so the
+* latches reset early in P1 while every clamp holds. Their precharge kicks VCM, and at the falling
+* CLK edge that reached the taps through Cs and left 13 mV there at the sampling edge (design notes).
+xse1 p1eraw se1 vdd vss cg_slow
+xse2 se1 se2 vdd vss cg_slow
+xseb se2 strobeendb vdd vss cg_inv
+
+* The preamp output lags a moving input by about its 0.45 ns tracking time constant, so the strobe
+* waits four inverters after CLK and the code belongs to VIN near the CLK edge. More delay moved the
+* slow corner, where gates stretch, too far the other way (design notes).
+xclkdl1 clk clkdl1 vdd vss cg_inv
+xclkdl2 clkdl1 clkdl2 vdd vss cg_inv
+xclkd1 clkdl2 clkdl2b vdd vss cg_inv wn=1u wp=2u
+xclkd2 clkdl2b clkd vdd vss cg_inv wn=4u wp=8u
+xs1 clkd strobeendb s1 vdd vss cg_nand2 wn=2u wp=2u
 xstrobe s1 strobe vdd vss cg_inv wn=8u wp=16u
-xstrobeb clk strobeb vdd vss cg_inv wn=6u wp=12u
+xstrobeb clkd strobeendb strobeb vdd vss cg_nand2 wn=12u wp=12u
 
 * END OF TRACKING
 * the replica latch reports integration done, and three more gates keep a margin for slice mismatch
@@ -43,13 +57,14 @@ xd2 d1 d2 vdd vss cg_inv
 xd3 d2 donelateb vdd vss cg_inv
 
 * AUTOZERO HOLD-OVER (t_d)
-* P1E runs from integration done to t_d after the falling CLK edge. The done path alone would end it
-* there only after the latch precharge and four gates, which at the slow corner ate 1 ns of P2.
-xtd1 ck ckd1 vdd vss cg_slow
+* P1E is set by integration done and reset t_d after the falling CLK edge. done itself falls with
+* the early strobe, so a latch of two NANDs holds P1E until then.
+xtd1 ck td1 vdd vss cg_slow
+xtd2 td1 ckd1 vdd vss cg_slow
 xckd1b ckd1 ckd1b vdd vss cg_inv
 xhold ckb ckd1b hold vdd vss cg_nand2
-xholdb hold holdb vdd vss cg_inv
-xp1eraw donelateb holdb p1eraw vdd vss cg_nor2 wn=1u wp=2u
+xp1eset donelateb p1eheld p1eraw vdd vss cg_nand2
+xp1ereset hold p1eraw p1eheld vdd vss cg_nand2
 
 * P1 ENDS t_e AFTER P1E
 * P1 is P1E or P1E delayed, so the reference is sampled with the input side still on the tap

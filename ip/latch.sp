@@ -1,9 +1,9 @@
 .subckt latch inp inn outp outn done strobe strobeb vdd vss
 * INPUT STAGE
-* 8 um x 0.4 um a side keeps the pair near 3 mV sigma while Cc still passes about 0.8 of the preamp output
+* 6 um x 0.3 um a side, about 4 mV sigma, keeps the load on Cc and the preamp output small
 xmtail1 tail1 strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xminp dip inp tail1 vss sg13_lv_nmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xminn din inn tail1 vss sg13_lv_nmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xminp dip inp tail1 vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+xminn din inn tail1 vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xmprep dip strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpren din strobe vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -85,39 +85,40 @@ LOCAL_PORTS = {"tap", "therm"} if BLOCK == "slice" else set()
 
 # FLOORPLAN
 # Rows run from the top, each a kind and its devices from the left. A pair in brackets is drawn as a
-# matched pair, a name after a tilde is drawn mirrored, a name in a list is split in two mirrored halves,
-# and a PMOS row splits into one well for each bulk net. The rows that carry a differential pair are
-# mirror images about their middle, with the p and n sides swapped.
+# matched pair, a name after a tilde is drawn mirrored, and the names in a list are split in two mirrored
+# halves nested about the row's middle. A PMOS row splits into one well for each bulk net. Every row is
+# centred on the column's axis, and a row that carries both sides of a pair is a mirror image about it.
+# Each block sits next to the one it feeds, so that the pair nets inside the comparator stay short.
 FLOORPLAN = [
     ("cap", ["xsampler.xboot.xcb"]),
+    ("p", ["xsampler.xmp2p", "xsampler.xmp1p", "xsampler.xboot.xmphip", "xsampler.xboot.xmcharge",
+           "xsampler.xboot.xmtop", "~xsampler.xmp1pd", "~xsampler.xmp2pd"]),
+    ("n", ["xsampler.xmp2n", "xsampler.xmp1n", "xsampler.xboot.xmphin", "xsampler.xboot.xmkick",
+           "xsampler.xboot.xmbottom", "xsampler.xboot.xmfollow", "xsampler.xboot.xmcascode",
+           "xsampler.xboot.xmoff", "~xsampler.xmp1nd", "~xsampler.xmp2nd"]),
     ("cap", [("xsampler.xcs", "xsampler.xcsdummy")]),
-    ("p", ["xsampler.xmclamppp", "xsampler.xmp2p", "xsampler.xmp1p", "xsampler.xboot.xmphip",
-           "xsampler.xboot.xmcharge", "xsampler.xboot.xmtop", "~xsampler.xmp1pd", "~xsampler.xmp2pd",
-           "~xsampler.xmclampmp"]),
-    ("n", ["xsampler.xmclamppn", "xsampler.xmp2n", "xsampler.xmp1n", "xsampler.xboot.xmphin",
-           "xsampler.xboot.xmkick", "xsampler.xboot.xmbottom", "xsampler.xboot.xmfollow", "xsampler.xboot.xmcascode",
-           "xsampler.xboot.xmoff", "~xsampler.xmp1nd", "~xsampler.xmp2nd", "~xsampler.xmclampmn"]),
-    ("n", [("xpreamp.xmp", "xpreamp.xmm")]),
-    ("n", ["xpreamp.xmtailslow", "xpreamp.xmtailfast"]),
-    ("p", ["xpreamp.xmbypassp", "xpreamp.xmbleedpfast", "xpreamp.xmbleedpslow", "~xpreamp.xmbleedmslow",
-           "~xpreamp.xmbleedmfast", "~xpreamp.xmbypassm"]),
+    ("p", ["xsampler.xmclamppp", "~xsampler.xmclampmp"]),
+    ("n", ["xsampler.xmclamppn", ("xpreamp.xmp", "xpreamp.xmm"), "~xsampler.xmclampmn"]),
+    ("n", ["xpreamp.xmtailslow", ["xpreamp.xmtailfast", "xcoupling.xmeqn"]]),
+    ("p", ["xpreamp.xmbypassp", "xpreamp.xmbleedpfast", "xpreamp.xmbleedpslow", ["xcoupling.xmeqp"],
+           "~xpreamp.xmbleedmslow", "~xpreamp.xmbleedmfast", "~xpreamp.xmbypassm"]),
     ("res", [("xpreamp.xrloadp", "xpreamp.xrloadm"), ("xpreamp.xrslowp", "xpreamp.xrslowm")]),
     ("cap", [("xcoupling.xccp", "xcoupling.xccn")]),
-    ("p", ["xcoupling.xmclamppp", ["xcoupling.xmeqp"], "~xcoupling.xmclampnp"]),
-    ("n", ["xcoupling.xmclamppn", ["xcoupling.xmeqn"], "~xcoupling.xmclampnn"]),
-    ("p", ["xlatch.xmdonepa", "xlatch.xmregpp", "xlatch.xmprep", ["xlatch.xmtail2"], "~xlatch.xmpren",
-           "~xlatch.xmregnp", "~xlatch.xmdonepb"]),
-    ("n", ["xlatch.xmdonena", "xlatch.xmresetp", "xlatch.xmregpn", ["xlatch.xmtail1"],
-           ("xlatch.xminp", "xlatch.xminn"), "~xlatch.xmregnn", "~xlatch.xmresetn", "~xlatch.xmdonenb"]),
+    ("p", ["xcoupling.xmclamppp", "xlatch.xmprep", "xlatch.xmdonepa", "~xlatch.xmdonepb", "~xlatch.xmpren",
+           "~xcoupling.xmclampnp"]),
+    ("n", ["xcoupling.xmclamppn", ("xlatch.xminp", "xlatch.xminn"), "~xcoupling.xmclampnn"]),
+    ("n", ["xlatch.xmresetp", "xlatch.xmregpn", "xlatch.xmdonena", ["xlatch.xmtail1"], "~xlatch.xmdonenb",
+           "~xlatch.xmregnn", "~xlatch.xmresetn"]),
+    ("p", ["xlatch.xmregpp", ["xlatch.xmtail2"], "~xlatch.xmregnp"]),
     ("p", ["xsr.xmp1b", "xsr.xmp1a", "~xsr.xmp2a", "~xsr.xmp2b", "xsr.xmbufp1", "xsr.xmbufp2"]),
     ("n", ["xsr.xmn1b", "xsr.xmn1a", "~xsr.xmn2a", "~xsr.xmn2b", "xsr.xmbufn1", "xsr.xmbufn2"]),
 ]
 
 
 def names(item):
-    if isinstance(item, tuple):
-        return item
-    return (item[0],) if isinstance(item, list) else (item.lstrip("~"),)
+    if isinstance(item, (tuple, list)):
+        return tuple(item)
+    return (item.lstrip("~"),)
 
 
 # a block drawn alone keeps its own rows
@@ -143,6 +144,7 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell(BLOCK)
+canvas = top  # each row is drawn in a cell of its own and placed once its size is known
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "psd": (14, 0), "cont": (6, 0), "nwell": (31, 0),
           "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
           "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "m4text": (50, 25)}
@@ -164,7 +166,7 @@ def mirrored(x):
 
 def rect(layer, x1, y1, x2, y2):
     x1, x2 = mirrored(x1), mirrored(x2)
-    top.shapes(LAYER[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+    canvas.shapes(LAYER[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
 
 def square(layer, x, y, width, height=None):
@@ -206,29 +208,34 @@ def shapes(cell, layer):
 
 def place(cell, x, y):
     turn = pya.DTrans.R0 if MIRROR is None else pya.DTrans.M90
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, pya.DVector(snap(mirrored(x)), snap(y)))))
+    canvas.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, pya.DVector(snap(mirrored(x)), snap(y)))))
 
 
 # PINS AND CHANNELS
-# A pin is where a Metal3 stub starts and runs down to its net's Metal4 track in the channel under the row.
+# A pin is where a Metal3 stub starts and runs down to its net's track in the channel under the row. Nets
+# inside the slice have Metal2 tracks next to the row, and the slice's ports have Metal4 tracks below them.
 class Row:
     def __init__(self, kind):
-        self.kind, self.pins, self.bottom, self.keepout, self.plates = kind, [], 0.0, [], None
+        self.kind, self.pins, self.bottom, self.keepout, self.roof = kind, [], 0.0, [], 0.0
 
 
 STUB = 0.26
 TRACK = 0.3
 WIDE = 0.6
-PITCH = TRACK + 0.6  # pair nets and their shields
+SPACE = 0.3
+PAIR_SPACE = 0.8  # between the two sides of a pair on neighbouring levels
+PAIR_GAP = 0.4  # more space from one pair to the next, which would otherwise couple one side of each
+TRUNK_GAP = 1.2  # between the Metal5 trunks of two pair nets
 CLOCK_GAP = 1.5  # from a clock trunk to a pair net's stub
 NETS = {node for device in DEVICES.values() for node in device.nodes}
 PAIRS = [pair for pair in (("inp", "inm"), ("inp", "inn"), ("xpreamp.midp", "xpreamp.midm"), ("outp", "outn"),
                            ("latp", "latn"), ("xlatch.dip", "xlatch.din"), ("decidep", "decidem")) if set(pair) <= NETS]
+MIRRORED = PAIRS + [pair for pair in (("xsampler.bottom", "xsampler.bottomdummy"),) if set(pair) <= NETS]
 QUIET = {net for pair in PAIRS for net in pair}
-STATIC = ("vss", "vdd", "vcm", "nbias", "nbiasfast", "pbias", "pbiasfast", "speedb", None)
 PARTNER = {net: pair for pair in PAIRS for net in pair}
+TWIN = {net: pair for pair in MIRRORED for net in pair}
 CLOCKS = {"strobe", "strobeb", "p1e", "p1eb", "p1s", "p1sb", "p1b", "p2b", "p2h", "xsampler.tapgate", "xsampler.xboot.top",
-          "xsampler.xboot.bot", "xsampler.xboot.phi", "xsampler.xboot.mid"}
+          "xsampler.xboot.bot", "xsampler.xboot.phi", "xsampler.xboot.mid", "xlatch.tail1", "xlatch.tail2"}
 
 
 def add_pin(row, net, x, y):
@@ -243,7 +250,8 @@ def pair_units(items):
     devices = []
     for item in items:
         if isinstance(item, list):
-            devices += split(DEVICES[item[0]])
+            halves = [split(DEVICES[name]) for name in item]
+            devices += [half[0] for half in halves] + [half[1] for half in reversed(halves)]
             continue
         if not isinstance(item, tuple):
             flip = item.startswith("~")
@@ -455,7 +463,6 @@ def cap_row(row, items, y0):
         row.keepout.append((None, x + width / 2, width / 2 + 0.6, y0 - 0.6, y0 + length + 0.6))
         x += width + 0.6 + 1.1
     row.bottom = y0 - 2.0
-    row.plates = (0.0, x, row.bottom, y0 + max(device.l for device in units) * 1e6 + 0.6)
 
 
 def res_row(row, pairs, y0):
@@ -508,49 +515,86 @@ def res_row(row, pairs, y0):
 
 
 # ROWS
+# Each row is drawn at the origin in a cell of its own and then placed under the channel above it.
 rows = []
-y = 0.0
-for kind, items in FLOORPLAN:
+for index, (kind, items) in enumerate(FLOORPLAN):
     row = Row(kind)
+    canvas = row.cell = layout.create_cell(f"{BLOCK}_row{index}")
     if kind in "np":
-        tall = height(pair_units(items))
-        y0 = y - tall - (0.6 if kind == "p" else 0.3)
-        mos_row(row, items, y0)
+        row.roof = height(pair_units(items)) + (0.6 if kind == "p" else 0.3)
+        mos_row(row, items, 0.0)
     elif kind == "cap":
-        tall = max(device.l for device in cap_units(items)) * 1e6
-        y0 = y - tall - 0.8
-        cap_row(row, items, y0)
+        row.roof = max(device.l for device in cap_units(items)) * 1e6 + 0.8
+        cap_row(row, items, 0.0)
     else:
-        shortest = min(DEVICES[name].l for pair in items for name in pair) * 1e6
-        y0 = y - shortest / 2 - 1.5
-        res_row(row, items, y0)
+        row.roof = min(DEVICES[name].l for pair in items for name in pair) * 1e6 / 2 + 1.5
+        res_row(row, items, 0.0)
     rows.append(row)
+canvas = top
+AXIS = snap(max(row.cell.dbbox().width() for row in rows) / 2 + 1.0)
 
-    # channel
-    # Both nets of a pair sit on neighbouring tracks between two Vss shields, so each sees the other and one
-    # shield, and every stub that crosses one crosses the other.
+
+def centre(row):
+    # a transistor row with both sides of a pair is centred on its mirror plane, found from those pins, and
+    # the capacitor and resistor arrays, whose pins sit at one corner of each unit, on their box
     nets = {pin[0] for pin in row.pins}
-    pairs = [pair for pair in PAIRS if set(pair) <= nets]
-    singles = sorted(nets - {net for pair in pairs for net in pair},
-                     key=lambda net: (net not in PORTS, min(pin[1] for pin in row.pins if pin[0] == net)))
+    xs = [x for net, x, level in row.pins if net in TWIN and set(TWIN[net]) <= nets]
+    return sum(xs) / len(xs) if xs and row.kind in "np" else row.cell.dbbox().center().x
+
+
+def mean_x(nets):
+    xs = [x for row in rows for net, x, level in row.pins if net in nets]
+    return sum(xs) / len(xs)
+
+
+# CHANNELS
+# Under each row come first its pair nets, then its other inner nets, both on Metal2, and then its ports on
+# Metal4. A pair whose sides sit on either side of the axis shares one level as two mirrored halves; one whose
+# sides interleave gets two neighbouring levels of one length, so every stub that crosses one crosses the other.
+y = 0.0
+turns = {}
+for row in rows:
+    dx, dy = snap(AXIS - centre(row)), snap(y - row.roof)
+    top.insert(pya.DCellInstArray(row.cell.cell_index(), pya.DTrans(pya.DVector(dx, dy))))
+    row.pins = [(net, snap(x + dx), level + dy) for net, x, level in row.pins]
+    row.keepout = [(owner, x + dx, half, bottom + dy, roof + dy) for owner, x, half, bottom, roof in row.keepout]
+    row.bottom += dy
+
+    nets = {pin[0] for pin in row.pins}
     level = row.bottom - 0.3
-    row.tracks, row.shields = {}, []
-    if pairs:
-        level -= TRACK / 2
-        row.shields.append(level)
-        for pair in pairs:
-            for net in (pair[0], "", pair[1], ""):
-                level -= PITCH
-                if net:
-                    row.tracks[net] = level
-                else:
-                    row.shields.append(level)
-        level -= TRACK / 2 + 0.3
-    for net in singles:
-        wide = WIDE if net in SUPPLIES else TRACK
+    row.tracks, row.shared = {}, set()
+
+    def take(net, wide=TRACK):
+        global level
         level -= wide / 2
         row.tracks[net] = level
-        level -= wide / 2 + 0.3
+        level -= wide / 2 + SPACE
+
+    level -= PAIR_GAP / 2
+    for pair in MIRRORED:
+        if not set(pair) <= nets:
+            continue
+        left, right = (max(pin[1] for pin in row.pins if pin[0] == net) for net in pair)
+        low, high = (min(pin[1] for pin in row.pins if pin[0] == net) for net in pair)
+        if left < AXIS - 0.5 < AXIS + 0.5 < high or right < AXIS - 0.5 < AXIS + 0.5 < low:
+            take(pair[0])
+            row.tracks[pair[1]] = row.tracks[pair[0]]
+            row.shared.update(pair)
+        else:
+            # the side on top changes from one channel to the next, so neither side always has the row above it
+            first, second = pair if turns.get(pair, 0) % 2 == 0 else pair[::-1]
+            turns[pair] = turns.get(pair, 0) + 1
+            take(first)
+            level -= PAIR_SPACE - SPACE
+            take(second)
+        level -= PAIR_GAP
+    inner = sorted(net for net in nets - set(row.tracks) if net not in PORTS)
+    for net in sorted(inner, key=lambda net: min(pin[1] for pin in row.pins if pin[0] == net)):
+        take(net)
+    level -= 0.2
+    outer = sorted(nets - set(row.tracks), key=lambda net: (net not in PORTS, min(pin[1] for pin in row.pins if pin[0] == net)))
+    for net in outer:
+        take(net, WIDE if net in SUPPLIES else TRACK)
     y = level - 0.5
 
 # STUBS
@@ -560,26 +604,27 @@ for row in rows:
     for a, b in zip(xs, xs[1:]):
         if b - a < STUB + 0.21 - 1e-6:
             raise LayoutError(f"two stubs {b - a:.3f} um apart at x = {a:.3f} in a row of kind {row.kind}")
-    # a stub of the upper net of a pair runs on past its track to the lower one, so both sides have stubs
-    # of one length beside the same neighbours
+    # the stub of the upper side of a pair on two levels runs on to the lower level, so both sides have
+    # stubs of one length beside the same neighbours
     for net, x, level in row.pins:
         track = row.tracks[net]
-        end = min([track] + [row.tracks[other] for other in PARTNER.get(net, ()) if other in row.tracks])
+        twins = [] if net in row.shared else [row.tracks[other] for other in PARTNER.get(net, ()) if other in row.tracks]
+        end = min([track] + twins)
         rect("m3", x - STUB / 2, level + 0.15, x + STUB / 2, end - 0.15)
-        via(3, x, track, below=(STUB, 0.3), above=(0.29, 0.29))
+        if net in PORTS or net in TWIN:
+            via(3, x, track, below=(STUB, 0.3), above=(0.29, 0.29))
+        else:
+            via(2, x, track, below=(0.29, TRACK), above=(STUB, 0.3))
         occupied.append((net, x, STUB / 2, end - 0.15, level + 0.15))
 
 # TRUNKS
-# A net with tracks in several channels gets one vertical Metal3 trunk, at the leftmost place where it
-# clears every stub and every other trunk over its whole span. The two nets of a pair get neighbouring
-# Metal5 trunks of one length between Vss shields instead, which pass over the rows, so their tracks
-# stay short. Metal5 is the bottom plate of the MIM capacitors, so these trunks keep out of cap rows.
+# A net with tracks in several channels gets one vertical Metal3 trunk. The two sides of a pair get trunks
+# of one length at mirrored places about the axis, the slice's inner nets the free place nearest their pins,
+# and the ports the leftmost free place, away from the pairs.
 channels = {}
 for row in rows:
     for net in row.tracks:
         channels.setdefault(net, []).append(row)
-shield_levels = sorted(level for row in rows for level in row.shields)
-vss_levels = sorted(shield_levels + [row.tracks["vss"] for row in rows if "vss" in row.tracks])
 
 
 def span(nets):
@@ -598,89 +643,85 @@ def clearance(net, owner):
     return 0.25
 
 
-def leftmost(net, offsets, half, low, high):
-    x = 1.0
-    while not all(free(net, x + offset, half, low, high) for offset in offsets):
-        x += 0.05
-    return x
+def nearest(fits, start, least=None):
+    for step in range(4000):
+        for offset in (step * GRID, -step * GRID):
+            if (least is None or start + offset >= least) and fits(start + offset):
+                return start + offset
+    raise LayoutError("no free place for a trunk")
 
 
-def trunk(net, x, low, high, levels, wide):
+def trunk(net, x, low, high, wide):
     occupied.append((net, x, wide / 2, low, high))
     rect("m3", x - wide / 2, low, x + wide / 2, high)
-    for level in levels:
-        via(3, x, level, below=(wide, 0.4), above=(0.4, wide))
+    for row in channels[net]:
+        if net in PORTS:
+            via(3, x, row.tracks[net], below=(wide, 0.4), above=(0.4, wide))
+        else:
+            via(2, x, row.tracks[net], below=(0.4, TRACK), above=(wide, 0.4))
 
 
-upper = [("vss", (left + right) / 2, (right - left) / 2, bottom, roof)
-         for left, right, bottom, roof in (row.plates for row in rows if row.plates)]
+# Metal5 is free but for the capacitor plates, so the pair trunks pass over the rows next to the axis and
+# through the gaps between capacitor units, and meet their Metal4 tracks wherever they cross them.
+plates = [(owner, x, half, min(bottom, row.bottom), roof) for row in rows for owner, x, half, bottom, roof in row.keepout]
+upper = list(plates)
 
 
-def upper_free(x, low, high):
-    return not any(abs(x - other) < TRACK / 2 + half + 0.3 and bottom < high + 0.3 and low - 0.3 < roof
-                   for owner, other, half, bottom, roof in upper)
+def upper_free(net, x, low, high):
+    return not any(abs(x - other) < TRACK / 2 + half + (0.7 if owner is None else TRUNK_GAP) - TRACK
+                   and bottom < high + 0.3 and low - 0.3 < roof for owner, other, half, bottom, roof in upper)
 
 
-# Metal5 couples to the Metal3 under it, so a pair's trunks pass over no stub of a switching net.
-def quiet_below(pair, x, low, high):
-    return not any(abs(x - other) < TRACK / 2 + half + 0.3 and bottom < high and low < roof
-                   for owner, other, half, bottom, roof in occupied if owner not in STATIC + pair)
+def upper_trunk(net, x, low, high):
+    upper.append((net, x, TRACK / 2, low, high))
+    rect("m5", x - TRACK / 2, low, x + TRACK / 2, high)
+    for row in channels[net]:
+        via(4, x, row.tracks[net], below=(0.4, TRACK), above=(TRACK, 0.4))
 
 
 trunk_x = {}
-for pair in PAIRS:
+for pair in MIRRORED:
     if not all(len(channels.get(net, [])) > 1 for net in pair):
         continue
     low, high = span(pair)
-    guarded = [level for level in shield_levels if low - PITCH - 0.2 <= level <= high + PITCH + 0.2]
-    shield_low, shield_high = min(guarded + [low]) - 0.15, max(guarded + [high]) + 0.15
-    x = 1.0
-    while not (all(upper_free(x + index * PITCH, shield_low, shield_high) for index in range(5))
-               and all(quiet_below(pair, x + index * PITCH, low, high) for index in (1, 3))):
-        x += 0.05
-    for index, net in enumerate(("vss", pair[0], "vss", pair[1], "vss")):
-        at = x + index * PITCH
-        levels = guarded if net == "vss" else [row.tracks[net] for row in channels[net]]
-        bottom, roof = (shield_low, shield_high) if net == "vss" else (low, high)
-        upper.append((net, at, TRACK / 2, bottom, roof))
-        occupied.append((net, at, TRACK / 2, bottom, roof))
-        rect("m5", at - TRACK / 2, bottom, at + TRACK / 2, roof)
-        for level in levels:
-            via(4, at, level, below=(0.29, 0.29), above=(TRACK, 0.4))
-        if net != "vss":
-            trunk_x[net] = at
+    side = -1 if mean_x({pair[0]}) <= mean_x({pair[1]}) else 1
+    start = snap(max(0.5, (abs(mean_x({pair[0]}) - AXIS) + abs(mean_x({pair[1]}) - AXIS)) / 2))
+    distance = nearest(lambda d: upper_free(pair[0], AXIS + side * d, low, high)
+                       and upper_free(pair[1], AXIS - side * d, low, high), start, least=TRUNK_GAP / 2)
+    for net, x in ((pair[0], AXIS + side * distance), (pair[1], AXIS - side * distance)):
+        trunk_x[net] = x
+        upper_trunk(net, x, low, high)
 
-trunked = sorted((net for net in channels if len(channels[net]) > 1 and net not in trunk_x),
+inner = sorted((net for net in channels if len(channels[net]) > 1 and net not in trunk_x and net not in PORTS),
+               key=lambda net: span([net])[0] - span([net])[1])
+for net in inner:
+    low, high = span([net])
+    trunk_x[net] = nearest(lambda x: x > 1.0 and free(net, x, TRACK / 2, low, high), snap(mean_x({net})))
+    trunk(net, trunk_x[net], low, high, TRACK)
+
+trunked = sorted((net for net in channels if len(channels[net]) > 1 and net in PORTS),
                  key=lambda net: span([net])[0] - span([net])[1])
 for net in trunked:
     wide = WIDE if net in SUPPLIES else TRACK
     low, high = span([net])
-    levels = [row.tracks[net] for row in channels[net]]
-    if net == "vss":
-        low, high = min(low, vss_levels[0] - 0.2), max(high, vss_levels[-1] + 0.2)
-    x = leftmost(net, [0.0], wide / 2, low, high)
+    x = 1.0
+    while not free(net, x, wide / 2, low, high):
+        x += 0.05
     trunk_x[net] = x
-    trunk(net, x, low, high, levels, wide)
-    if net == "vss":
-        for level in shield_levels:
-            via(3, x, level, below=(wide, 0.3), above=(wide, 0.3))
-if shield_levels and "vss" not in trunk_x:
-    raise LayoutError("the shields need a Vss trunk, and Vss reaches only one channel")
+    trunk(net, x, low, high, wide)
 
 # TRACKS
-width = max(x + half for owner, x, half, bottom, roof in occupied + upper) + 1.0
+width = max([top.dbbox().right] + [x + half for owner, x, half, bottom, roof in occupied + upper]) + 1.0
 for row in rows:
-    for level in row.shields:
-        rect("m4", 0.0, level - TRACK / 2, width, level + TRACK / 2)
     for net, level in row.tracks.items():
         wide = WIDE if net in SUPPLIES else TRACK
-        group = PARTNER[net] if net in PARTNER and all(other in row.tracks for other in PARTNER[net]) else (net,)
+        group = PARTNER[net] if net in PARTNER and net not in row.shared and all(other in row.tracks for other in PARTNER[net]) else (net,)
         xs = [pin[1] for pin in row.pins if pin[0] in group] + [trunk_x[other] for other in group if other in trunk_x]
         if net in PORTS and net not in LOCAL_PORTS:
             start, end = 0.0, width
         else:
             start, end = min(xs) - 0.3, max(xs) + 0.3
-        rect("m4", start, level - wide / 2, end, level + wide / 2)
+        rect("m4" if net in PORTS or net in TWIN else "m2", start, level - wide / 2, end, level + wide / 2)
 
 # PORT LABELS
 for net in PORTS:
@@ -697,4 +738,5 @@ for cell in list(layout.each_cell()):
         cell.delete()
 layout.write(OUTPUT)
 box = top.dbbox()
-print(f"{BLOCK}: {box.width():.2f} um wide, {box.height():.2f} um tall, {len(DEVICES)} devices, {len(trunked)} trunks, {OUTPUT}")
+print(f"{BLOCK}: {box.width():.2f} um wide, {box.height():.2f} um tall, {len(DEVICES)} devices, "
+      f"{len(trunk_x)} trunks, axis at {AXIS:.2f} um, {OUTPUT}")

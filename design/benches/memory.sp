@@ -12,8 +12,8 @@ vrail vinsource vinlevel pwl(0 {railstep} {2*period} {railstep} {2*period+50p} 0
 .ic v(xslice.inp)=0.7 v(xslice.inm)=0.7 v(xslice.latp)=0.7 v(xslice.latn)=0.7
 .option rshunt=1e9 noopiter noinit
 
-* THERM is read 1.5 ns after the third rising CLK edge, the decision that follows the rail sample
-.csparam tread={2.5*period+1.5n}
+* THERM is read 2 ns after the third rising CLK edge, the decision that follows the rail sample
+.csparam tread={2.5*period+2n}
 .csparam idealtap={0.35+tapindex*0.03125}
 .csparam clockperiod={period}
 

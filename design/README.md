@@ -64,6 +64,22 @@ The Pelgrom columns use the kit mismatch coefficients of 3.9 mV um (NMOS) and 2.
 
 Every default is an option (`size.py --help`). The input and latch common mode is 0.7 V (the vcm of the sampler clamps), Cs is 150 fF and Cc is 50 fF.
 
+## From the first cut to the netlist
+
+`size.py` gives a first cut from the tables. The netlists in `ip/` then moved
+away from it where a simulation of the slice showed a reason, and each step is
+in the design notes:
+
+- The bleed sources are L = 2 um in 8 um fingers, not L = 1 um. At ff, 85 C the
+  L = 1 um bleeds had only 0.24 V across them and more gds than the load, which
+  the ideal bleed of the table arithmetic does not see.
+- The preamp pair is 10 um x 0.45 um with a 105 uA tail, not 7 um x 0.35 um with
+  150 uA, to hold the gain above 6 at ff within the power budget.
+- The latch pull-downs driven by dip and din are 4 um x 0.4 um, and the input
+  pair 8 um x 0.4 um. The first latch released its outputs after a few tens of
+  mV of fall on dip, so A1 was near 1, far from the 0.4 V of fall that the
+  arithmetic here assumes.
+
 ## Kit notes
 
 - PSP operating-point values sit one level below the kit subcircuit, e.g. `@n.xm1.nsg13_lv_nmos[gm]`. Inside a hierarchy the instance path goes in front: `@n.xp.xmp.nsg13_lv_nmos[ids]`.

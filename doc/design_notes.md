@@ -237,6 +237,123 @@ tracks with about 0.57 ns there (preamp bench), and P2 leaves 1.7 ns. Referred
 to VIN that is a shift of about 1 mV, the same every cycle, so it moves the
 mean threshold and not its sigma.
 
+## Latch reset kicked the taps at the sampling edge
+
+With the shorter hold-over, the kickback bench gave 13.5 mV at typical and
+25.6 mV at fast (1.7 mV at slow) against 2 mV. The waveform at typical showed
+the taps moving at the falling CLK edge, 0.4 ns before P1E opened. Two things
+happened there:
+
+- The 16 latches reset with the falling CLK edge. The precharge of dip and din
+  couples through the 8 um x 0.4 um input pairs into latp and latn, and the
+  clamps pass that charge into VCM. VCM rose by 38 mV, the Cs top plates with
+  it, and tap 8 by 17 mV through Cs.
+- The bench stepped VIN rail to rail in 100 ps at the falling CLK edge, which
+  now lay within 0.5 ns of the reference sampling edge and coupled through the
+  open P2 switches. A band-limited input near Nyquist has about 40 times less
+  slope. The bench now steps VIN a quarter period after the rising CLK edge,
+  still inside P1, so every conversion still samples the opposite rail. With
+  VIN held, the first of the two effects alone gave the same 13.5 mV.
+
+Two fixes were tried.
+
+- The strobe held until P1E had opened, so the latches reset during P2 with
+  their inputs floating. Kickback fell to 1.5 mV at typical, but the threshold
+  sigma rose from 1.45 to 1.88 mV at typical and to 2.46 mV at fast (30
+  samples), because the mismatch of each latch's own kick then stayed on its
+  inputs. Not taken.
+- The strobe ends two long-channel pairs after integration done, so the latches
+  reset early in P1, while every clamp holds, and the kick has more than 1.5 ns
+  to settle. P1E is now set by done and reset by the hold through a NAND latch,
+  because done falls with the early strobe. This was taken, with the ladder
+  lowered to 1.0 kohm (9.6 um segments) because the P1 kick itself left 3 mV at
+  slow.
+
+## Code error of 2 LSB after the revision
+
+With the revised slice the whole converter (converter bench, 128 conversions
+of a -0.5 dBFS sine near Nyquist, 160 MS/s, schematic) kept its SNDR at 25.4
+to 25.8 dB but gave a largest code error of 2 LSB at typical and fast. The
+effective sampling delay that the post script fits was -0.29, -0.12 and
+-0.39 ns at typical, slow and fast (-0.14, +0.07 and -0.17 ns for the first
+cut). At the sine's steepest slope, 3.7 LSB/ns, a quarter of a nanosecond is
+an LSB. The larger bleed sources and latch input pair had raised the preamp's
+tracking time constant from about 0.35 to 0.55 ns, and the code followed VIN
+that much later.
+
+Four delays in the strobe path were run at all three corners (160 MS/s, code
+error in LSB and fitted delay in ns at typical, slow and fast):
+
+| Strobe delay | Typical | Slow | Fast |
+|---|---|---|---|
+| none | 2, -0.29 | 1, -0.12 | 2, -0.39 |
+| RC of rppd and cap_cmim, about 0.35 ns, and two inverters | - | 2, +0.39 | 1, -0.14 |
+| six inverters | 1, -0.12 | 2, +0.23 | 2, -0.28 |
+| eight inverters | 1, -0.04 | 2, +0.29 | 1, -0.19 |
+
+Every delay grows at the slow corner, where the converter already samples
+latest, and the passives of the RC are at their slow corner there too, so no
+delay alone centres all three. The fix takes part of the lag out of the preamp
+and the rest from a short delay:
+
+- Bleed sources of L = 1.5 um (from 2 um) and a latch input pair of
+  6 um x 0.3 um (from 8 um x 0.4 um). The tracking time constant at fast fell
+  from 0.60 to 0.46 ns, the gain there stayed at 6.7, and the threshold sigma
+  at fast went from 1.69 to 1.58 mV, because the lighter latch passes more of
+  Cc.
+- Four inverters between CLK and the strobe gates.
+
+The same three runs then gave 1 LSB at every corner, delays of -0.02, +0.19
+and -0.12 ns and an SNDR of 25.9 dB.
+
+## Threshold read before the decision at the slow corner
+
+With the strobe four inverters after CLK, the decision bench at the slow corner
+stopped with THERM missing its first toggle, at both speeds. The waveform at
+40 MS/s showed THERM rising about 2 ns after the second CLK edge, after the
+bisection had read it at 1.5 ns, so the search took a late decision for a 0
+and placed the threshold 1 to 2 mV too high. The threshold bench read at the
+same time, and its sigma at slow had risen to 2.25 mV. Both benches and the
+memory bench now read THERM 2 ns after the edge. The decision itself stays
+within 1.06 ns of the strobe, and the slow sigma is 1.12 mV.
+
+## Power bench started in a wrong state
+
+After the strobe was ended by a latch on integration done, the power bench gave
+3.90 mW at 160 MS/s where the netlist draws about 3.6 mW. Its operating point
+is found with CLK high, and the new P1E latch holds its state there, so the
+solver picked one with P1E off, the top plates of Cs low, the preamp tails at
+zero current and a latch in a crowbar state. The tails then ran 25 % above
+their mirror ratio through the whole 16-conversion window while the bias lines
+settled. The power and kickback benches now start the P1E latch set with .ic,
+as the clock generator is in autozero while CLK is high. The converter and the
+slice benches start with CLK low, where the hold resets the latch anyway.
+
+## Slice layout: three attempts, extraction not yet usable
+
+layout/slice.py draws the slice with the kit's PCells, reading every device size
+from ip/, and signoff/slice.toml judges it. All three attempts below pass DRC,
+LVS and C-only extraction and the own LU.b and wide-metal check. None gives an
+extracted slice that holds its threshold, so signoff/caurex.toml still
+simulates the slice's schematic, and the rows stay pending.
+
+| Attempt | Layout | Extracted slice, typical | Decisions row (typical, slow, fast) |
+|---|---|---|---|
+| 1 | rows, every net through channel tracks and column-long trunks, 45.5 x 227.6 um | threshold -9.2 mV from the tap (schematic -1 mV); at slow no threshold within 80 mV | 0, 4, 0 wrong |
+| 2 | the same, mirrored about the column axis and shielded, 41.1 x 255.2 um | +21.7 mV | 0, 4, 4 wrong |
+| 3 | blocks reordered so that each feeds the next, pair nets on local mirrored tracks, 42.2 x 220.5 um | +6.1 mV (+15.8 slow, +8.0 fast), decision 1.18 ns (schematic 0.70 ns) | 4, 0, 4 wrong |
+
+The figures of attempt 3 are from the clock generator before the early latch
+reset. The cause is the same in all three: wire. Attempt 2 carried 78 fF on
+each preamp output, 40 fF on each latch input (against Cc = 50 fF) and 47 fF on
+each latch output. Attempt 3 halved that (45, 17 and 15 fF), but the latch and
+SR nodes still carry 10 to 15 fF each, the latch resolves slowly, and p/n
+differences of 1 to 2 fF on dip, din and the latch inputs move the threshold
+by several mV. With every wire capacitor removed from the extraction the
+threshold returns to the schematic's -1.1 mV, so the devices and the matching
+structures are sound. What remains is hand-drawn Metal1 and Metal2 inside the
+latch, its done gate and the SR stage, in place of the generic tracks.
+
 ## Threshold bench run time
 
 The threshold bench takes 17 s of CPU a run at speed 1 and about 21 s at
