@@ -50,11 +50,19 @@ def run_post(tmp_path):
 
 
 def figures(stdout):
-    """The 'name = number' lines of a post script, in order."""
+    """The 'name = number' lines of a post script, in order; any other line fails."""
+    lines = stdout.splitlines()
+    for line in lines:
+        assert " = " in line, f"unexpected output line {line!r}"
+    return figures_among(lines)
+
+
+def figures_among(lines):
+    """The 'name = number' lines among other output, in order."""
     result = {}
-    for line in stdout.splitlines():
+    for line in lines:
         name, equals, value = line.partition(" = ")
-        assert equals, f"unexpected output line {line!r}"
-        assert name not in result, f"figure {name} printed twice"
-        result[name] = float(value)
+        if equals:
+            assert name not in result, f"figure {name} printed twice"
+            result[name] = float(value)
     return result

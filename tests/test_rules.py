@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, figures_among
 
 SCRIPT = ROOT / "layout" / "rules.py"
 
@@ -49,16 +49,6 @@ def violations(lines):
     return Counter(line.split(" violation: ")[0] for line in lines if " violation: " in line)
 
 
-def figures(lines):
-    result = {}
-    for line in lines:
-        name, equals, value = line.partition(" = ")
-        if equals:
-            assert name not in result, f"figure {name} printed twice"
-            result[name] = float(value)
-    return result
-
-
 # CLEAN AND NEAR MISSES
 PASSING = {
     "clean": 14.0,  # centre of an NMOS inside a guard ring drawn in a subcell
@@ -82,7 +72,7 @@ def test_clean_and_near_miss_layouts_pass(layouts, measure, case):
     status, lines, err = measure(layouts[case])
     assert status == 0, lines
     assert not violations(lines)
-    result = figures(lines)
+    result = figures_among(lines)
     assert result["lub_violations"] == 0
     assert result["wide_space_violations"] == 0
     assert result["nplus_areas"] == 1
@@ -94,7 +84,7 @@ def test_clean_and_near_miss_layouts_pass(layouts, measure, case):
 
 def test_clean_layout_measures_every_metal(layouts, measure):
     status, lines, _ = measure(layouts["clean"])
-    assert figures(lines)["metal_layers_measured"] == 6
+    assert figures_among(lines)["metal_layers_measured"] == 6
 
 
 def test_gzipped_layout(layouts, measure, tmp_path):
@@ -129,7 +119,7 @@ def test_broken_layouts_report_rule_and_count(layouts, measure, case):
     status, lines, _ = measure(layouts[case])
     assert status == 1, lines
     assert violations(lines) == Counter(expected)
-    result = figures(lines)
+    result = figures_among(lines)
     assert result["lub_violations"] == expected.get("LU.b", 0)
     assert result["wide_space_violations"] == sum(count for rule, count in expected.items() if rule != "LU.b")
     if math.isinf(distance):
@@ -225,7 +215,7 @@ def test_missing_layers(layouts, measure, case, message):
     status, lines, err = measure(layouts[case])
     assert status == 2
     assert message in err
-    assert not figures(lines)
+    assert not figures_among(lines)
 
 
 # THE COMMAND

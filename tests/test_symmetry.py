@@ -2,7 +2,7 @@ import importlib.util
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, figures_among
 
 
 def load():
@@ -24,26 +24,16 @@ def measure(capsys):
     return run
 
 
-def figures(lines):
-    result = {}
-    for line in lines:
-        name, equals, value = line.partition(" = ")
-        if equals:
-            assert name not in result, f"figure {name} printed twice"
-            result[name] = float(value)
-    return result
-
-
 def test_matched_pairs_pass(measure):
     status, lines = measure(CASES / "symmetry_matched.spice")
     assert status == 0
-    assert figures(lines)["worst_pair_difference_ff"] == 0.0
+    assert figures_among(lines)["worst_pair_difference_ff"] == 0.0
     assert lines[-1] == "symmetry PASS"
 
 
 def test_skew_is_reported_with_its_size(measure):
     status, lines = measure(CASES / "symmetry_skewed.spice")
-    found = figures(lines)
+    found = figures_among(lines)
     assert status == 1
     assert found["worst_clock_difference_ff"] == pytest.approx(0.35)
     assert found["worst_pair_difference_ff"] == pytest.approx(1.0)

@@ -40,12 +40,12 @@ the specification's. "slow" is ss, 1.08 V, -20 C and "fast" is ff, 1.32 V,
 | Preamplifier gain | preamp bench, real load; typical, slow, fast at speed 1 | 8.01 / 9.12 / 6.66 V/V | at least 6 | met |
 | Preamplifier gain | same at speed 0 | 9.89 / 11.06 / 8.55 V/V | at least 6 | met |
 | Preamplifier gain | ff, 1.08 V, 85 C (own row); speed 1, speed 0 | 6.52 / 7.59 V/V | at least 6 | met |
-| Ladder kickback | kickback bench, VIN alternating rail to rail; typical, slow, fast | KICK | at most 2 mV | met |
+| Ladder kickback | kickback bench, VIN alternating rail to rail; typical, slow, fast | 0.92 / 1.80 / 0.34 mV | at most 2 mV | met |
 | Largest code error | converter bench, 128 conversions of a -0.5 dBFS sine at 61/128 of the clock, 160 MS/s; typical, slow, fast | CODEERR | at most 1 LSB | met |
 | SNDR | same records | SNDR | at least 23.5 dB | met |
 | Effective sampling delay | same records (negative: before the CLK edge) | DELAY | none | 40 MS/s not run |
-| Power | power bench, typical, 160 MS/s | POW1 | at most 4.0 mW | met |
-| Power | power bench, typical, 40 MS/s | POW0 | at most 1.2 mW | met |
+| Power | power bench, typical, 160 MS/s | 3.58 mW | at most 4.0 mW | met |
+| Power | power bench, typical, 40 MS/s | 1.10 mW | at most 1.2 mW | met |
 
 The error budget of the threshold, term by term, and every design failure met
 on the way are in doc/design_notes.md. Rows that are not met yet, and parts

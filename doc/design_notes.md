@@ -181,6 +181,33 @@ threshold bench:
   1.28 and 1.90 mV at typical, slow and fast at speed 1, and 1.06, 0.92 and
   1.50 mV at speed 0.
 
+## Error budget, term by term
+
+`make budget` runs each term of the threshold budget on the final netlists
+(schematic, tap 8, speed 1) through design/budget.toml. The latch offset is
+taken at the preamp output, through Cc from 14 kohm, and is referred to VIN by
+alpha_c / G, with alpha_c from the preamp bench (0.83, 0.84, 0.81). The sigma
+in the last line is the threshold bench's, 30 samples.
+
+| Term | Run | Typical | Slow | Fast | Target at fast |
+|---|---|---|---|---|---|
+| latch offset at the preamp output, sigma | latchoffset, 30 samples | 5.67 mV | 5.39 mV | 6.66 mV | |
+| G, VIN to the latch input at the strobe | slicewave, +-1 mV about the tap | 4.15 | 4.52 | 3.36 | 4.5 |
+| latch term referred to VIN | the two above | 1.13 mV | 1.00 mV | 1.61 mV | 1.8 mV |
+| latch input at the strobe with VIN on the tap, sigma, referred to VIN (switch injection, stored-offset residual) | slicewave, 30 samples | 0.70 mV | not run | not run | 0.8 mV |
+| ladder tap, sigma | threshold bench, 30 samples | 0.21 mV | 0.21 mV | 0.21 mV | 0.3 mV |
+| shift from settling, latch input at the strobe over G with VIN on the tap | slicewave | -0.20 mV | -1.08 mV | -0.15 mV | 0.5 mV |
+| latch input moving in the last 0.5 ns before the strobe | slicewave | 1.5 mV | 13.9 mV | 0.5 mV | |
+| memory, threshold after a sample at 0.35 V and at 0.85 V | memory | -0.47, +0.12 mV | -1.05, -1.17 mV | 0, +0.12 mV | 0.5 mV |
+| threshold sigma | threshold bench, 30 samples | 0.98 mV | 1.12 mV | 1.21 mV | 2.5 mV |
+
+G at fast stays under the 4.5 of the plan, but the latch offset is lower than
+the plan's 8 mV, so the latch term meets its share. The memory term at slow is
+twice its target. It comes from the shorter autozero there (P1E 2.24 ns against
+1.17 ns of autozero time constant) and is a shift that depends on the previous
+sample, so it belongs to the model's memory term and to SNDR at slow, not to
+the threshold sigma. The settling shift at slow is the same every cycle.
+
 ## Bleed sources in triode at the fast corner
 
 With the smaller pair the preamp gain at ff, 85 C fell to 4.9 (preamp bench).
@@ -353,6 +380,26 @@ by several mV. With every wire capacitor removed from the extraction the
 threshold returns to the schematic's -1.1 mV, so the devices and the matching
 structures are sound. What remains is hand-drawn Metal1 and Metal2 inside the
 latch, its done gate and the SR stage, in place of the generic tracks.
+
+## Crossings
+
+`make crossings` runs the shortest benches at the crossings that the
+specification's ranges allow and no locked corner combines (design/budget.toml,
+schematic, speed 1; the preamp at both speeds). Every block works at every
+crossing:
+
+| Crossing | Preamp gain, speed 1 and 0 | Decision | Threshold error, no mismatch | Kickback |
+|---|---|---|---|---|
+| ss, 1.32 V, -20 C | 9.39, 12.93 | 0.67 ns | -0.16 mV | 1.32 mV |
+| ss, 1.08 V, 85 C | 7.26, 8.21 | 1.07 ns | +0.78 mV | 2.00 mV |
+| ff, 1.08 V, -20 C | 8.23, 10.11 | 0.67 ns | +0.16 mV | 0.50 mV |
+| ss, 1.08 V, -20 C, rppd and cap_cmim at their fast corner | 8.13, 10.30 | 1.09 ns | +1.41 mV | 0.94 mV |
+| ff, 1.32 V, 85 C, rppd and cap_cmim at their slow corner | 7.78, 9.38 | 0.53 ns | -0.16 mV | 0.99 mV |
+
+Kickback at ss, 1.08 V, 85 C sits
+on the limit (1.997 mV), because the slow process and the warm ladder both
+stretch its settling. It is no locked corner, so no row holds it, and it is
+recorded here.
 
 ## Threshold bench run time
 
