@@ -62,14 +62,14 @@ else
   echo "preamp: no low-frequency gain"
   quit 1
 end
+* A preamp without gain has no -3 dB point. Its gain is still printed and judged, so the run goes on.
 if bandwidth_hz > 0
   let bw = bandwidth_hz / 1e6
   let tau = 1e9 / (2 * pi * bandwidth_hz)
   echo "bandwidth_mhz = $&bw"
   echo "tau_ns = $&tau"
 else
-  echo "preamp: no -3 dB point below 10 GHz"
-  quit 1
+  echo "preamp: no -3 dB point below 10 GHz, so no bandwidth or tau"
 end
 if coupling_ratio <= 0
   echo "preamp: no coupling ratio"
@@ -89,8 +89,7 @@ if autozero_bandwidth_hz > 0
   let tau = 1e9 / (2 * pi * autozero_bandwidth_hz)
   echo "autozero_tau_ns = $&tau"
 else
-  echo "preamp: no autozero -3 dB point below 10 GHz"
-  quit 1
+  echo "preamp: no autozero -3 dB point below 10 GHz, so no autozero tau"
 end
 .endc
 .end
