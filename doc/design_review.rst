@@ -93,7 +93,9 @@ the design met its row without it).
      - Per-run CPU targets (threshold 12 s and 20 s, converter 12 min),
        one search per tap in the linearity bench, CI time recorded at
        each landing.
-     - CI time in the closing note of each landing
+     - CI time in the closing note of each landing; the spec check took
+       35 min on a clean clone at this landing, with design runs sharing
+       the 8 cores
      - open
    * - 8
      - The decision bench could not measure. With a constant overdrive

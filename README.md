@@ -41,9 +41,10 @@ the specification's. "slow" is ss, 1.08 V, -20 C and "fast" is ff, 1.32 V,
 | Preamplifier gain | same at speed 0 | 9.89 / 11.06 / 8.55 V/V | at least 6 | met |
 | Preamplifier gain | ff, 1.08 V, 85 C (own row); speed 1, speed 0 | 6.52 / 7.59 V/V | at least 6 | met |
 | Ladder kickback | kickback bench, VIN alternating rail to rail; typical, slow, fast | 0.92 / 1.80 / 0.34 mV | at most 2 mV | met |
-| Largest code error | converter bench, 128 conversions of a -0.5 dBFS sine at 61/128 of the clock, 160 MS/s; typical, slow, fast | CODEERR | at most 1 LSB | met |
-| SNDR | same records | SNDR | at least 23.5 dB | met |
-| Effective sampling delay | same records (negative: before the CLK edge) | DELAY | none | 40 MS/s not run |
+| Largest code error | converter bench, 128 conversions of a -0.5 dBFS sine at 61/128 of the clock, 160 MS/s; typical (slow and fast: met in the clean-clone CI run, values not kept) | 1 LSB | at most 1 LSB | met |
+| SNDR | same records; typical (slow and fast: met in the CI run) | 25.9 dB | at least 23.5 dB | met |
+| SNDR, stretch | typical, 250 MS/s, clean-clone CI run | 25.8 dB | at least 23.5 dB | met |
+| Effective sampling delay | same records at typical (negative: before the CLK edge); -0.02, +0.19 and -0.12 ns at typical, slow and fast on these netlists with a one-pair hold-over, which leaves the strobe timing as it is (design notes) | -0.02 ns | none | 40 MS/s not run |
 | Power | power bench, typical, 160 MS/s | 3.58 mW | at most 4.0 mW | met |
 | Power | power bench, typical, 40 MS/s | 1.10 mW | at most 1.2 mW | met |
 

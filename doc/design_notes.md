@@ -401,6 +401,14 @@ on the limit (1.997 mV), because the slow process and the warm ladder both
 stretch its settling. It is no locked corner, so no row holds it, and it is
 recorded here.
 
+## The SPEED fault crashed the preamp bench
+
+The planted fault that drives the load bypass with the wrong polarity of SPEED
+leaves the preamp with a gain of 0.2 to 0.5 at speed 1, and no -3 dB point
+below 10 GHz. The preamp bench stopped there with an error, so signoff counted
+those runs as giving no value, not as failing the row, and CI failed on the
+faults check. The bench now prints the gain and notes the missing bandwidth.
+
 ## Threshold bench run time
 
 The threshold bench takes 17 s of CPU a run at speed 1 and about 21 s at
