@@ -68,7 +68,6 @@ xp1ereset hold p1eraw p1eheld vdd vss cg_nand2
 
 * P1 ENDS t_e AFTER P1E
 * P1 is P1E or P1E delayed, so the reference is sampled with the input side still on the tap
-* whichever of the hold and the done path ends P1E
 xp1erawb p1eraw p1erawb vdd vss cg_inv
 xte1 p1erawb te1 vdd vss cg_inv
 xte2 te1 p1erawdb vdd vss cg_inv

@@ -228,7 +228,8 @@ above tap 8) still left -34 mV on the latch input at the strobe. Three causes
 were found on the waveform, one after the other:
 
 - The hold-over delay of four long-channel pairs stretched at the slow corner.
-  It is one pair now.
+  It is two pairs now (one for a while, until kickback at slow asked for a
+  longer P1E).
 - With that shorter hold, P1E and P1 both ended on the done path after the
   falling CLK edge, at the same instant, so t_e was lost and P1E was still half
   on when P1 opened. P1 is now P1E or P1E two gates later, so it always ends
@@ -237,8 +238,10 @@ were found on the waveform, one after the other:
   1.8 ns after the falling CLK edge at slow. It now ends t_d after that edge
   whichever comes first, through a gate on the clock and its delayed copy.
 
-P2 now starts 1.71, 2.19 and 2.43 ns before the strobe at slow, typical and
-fast, and P1E lasts 2.23, 2.55 and 2.72 ns.
+After these three fixes P2 started 1.71, 2.19 and 2.43 ns before the strobe at
+slow, typical and fast, and P1E lasted 2.23, 2.55 and 2.72 ns. On the final
+netlists (slicewave runs of the error budget) they are 1.68, 2.14 and 2.36 ns,
+and 2.24, 2.61 and 2.80 ns.
 
 ## Input bootstrap slow to boost
 
