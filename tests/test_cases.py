@@ -8,7 +8,9 @@ def test_cases_match_generator(cases, tmp_path):
     made = sorted(path.name for path in tmp_path.iterdir())
     written = ("make_cases.py", "quantizer.sp", "rule_layouts.py",
                "symmetry_garbled.spice", "symmetry_matched.spice", "symmetry_skewed.spice")  # kept by hand
-    stored = sorted(path.name for path in cases.iterdir() if path.is_file() and path.name not in written)
+    # encoder bench logs, kept by hand too
+    stored = sorted(path.name for path in cases.iterdir()
+                    if path.is_file() and path.name not in written and not path.name.startswith("encoder_"))
     assert made == stored
     match, mismatch, errors = filecmp.cmpfiles(tmp_path, cases, made, shallow=False)
     assert mismatch == [] and errors == []

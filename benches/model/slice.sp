@@ -1,0 +1,142 @@
+* SLICE CHARACTERISATION AT ONE TAP
+* The command bench puts the title, the corner header, the cell netlists, the slice fixture,
+* .param tapindex, .csparam tapguess (the tap from the ladder's operating point) and .csparam searches
+* ahead of these lines. With searches = 1 only the steady threshold is found.
+
+* INPUT
+* vrail holds VIN at a rail through the second rising CLK edge and lets go at the falling edge after it
+vvin vinlevel 0 0.6
+vrail vinrail vinlevel pwl(0 0 1n 0)
+vtoggle vinsource vinrail pulse(0 0 1n 50p 50p 1n 2n)
+
+.ic v(xslice.inp)=0.7 v(xslice.inm)=0.7 v(xslice.latp)=0.7 v(xslice.latn)=0.7
+.option rshunt=1e9 noopiter noinit
+
+.csparam clockperiod={period}
+.csparam supply={vdd}
+
+.control
+save v(therm) v(strobe) v(tap)
+
+* THRESHOLD SEARCHES
+* THERM is read 2 ns after the third rising CLK edge, the decision that follows the sample at
+* the second. Search 0 holds VIN steady; searches 1 and 2 put the second sample at VREFN and VREFP.
+* The steady search spans 20 mV about the tap in 6 steps, the others 12 mV about the steady
+* threshold in 6 steps, which leaves brackets of 0.3 and 0.2 mV.
+let tread = 2.5 * clockperiod + 2e-9
+let tdelay = 2 * clockperiod
+let tend = tdelay + 50e-12
+let search = 0
+while search lt searches
+  if search eq 0
+    let low = tapguess - 0.01
+    let high = tapguess + 0.01
+  else
+    let low = steady - 0.006
+    let high = steady + 0.006
+  end
+  let ones = 0
+  let zeros = 0
+  let step = 0
+  while step lt 6
+    let vin = (low + high) / 2
+    let rail = 0
+    if search eq 1
+      let rail = 0.35 - vin
+    end
+    if search eq 2
+      let rail = 0.85 - vin
+    end
+    alter vvin dc = $&vin
+    alter @vrail[pwl] = [ 0 $&rail $&tdelay $&rail $&tend 0 ]
+    tran 10p $&tread 0 200p
+    let tlast = time[length(time) - 1]
+    if tlast lt 0.999 * tread
+      echo "slice: transient stopped at $&tlast s"
+      quit 1
+    end
+    if search eq 0 and step eq 0
+      let tapvolts = v(tap)[0]
+      echo "tap_volts = $&tapvolts"
+    end
+    let decision = v(therm)[length(time) - 1] gt 0.5 * supply
+    echo "bisect $&search $&vin $&decision"
+    if decision
+      let high = vin
+      let ones = ones + 1
+    else
+      let low = vin
+      let zeros = zeros + 1
+    end
+    destroy all
+    let step = step + 1
+  end
+  if ones eq 0 or zeros eq 0
+    echo "slice: search $&search found no threshold in its span"
+    quit 1
+  end
+  if search eq 0
+    let steady = (low + high) / 2
+  end
+  let search = search + 1
+end
+
+* DECISION TIME
+* VIN steps from the threshold by -v, +v, -v at the falling CLK edges from the second on, so THERM
+* rises after the third strobe and falls after the fourth; the slower edge counts
+let upper = 0.9 * supply
+let lower = 0.1 * supply
+let half = 0.5 * supply
+let width = clockperiod - 50e-12
+let repeat = 2 * clockperiod
+let tstop = 3.5 * clockperiod + 2e-9
+let run = 0
+if searches lt 3
+  let run = 2
+end
+while run lt 2
+  let overdrive = 1e-3
+  if run eq 1
+    let overdrive = 10e-3
+  end
+  let negative = -overdrive
+  alter vvin dc = $&steady
+  alter @vrail[pwl] = [ 0 0 1e-9 0 ]
+  alter @vtoggle[pulse] = [ $&negative $&overdrive $&tdelay 50p 50p $&width $&repeat ]
+  tran 10p $&tstop 0 200p
+  let tlast = time[length(time) - 1]
+  if tlast lt 0.999 * tstop
+    echo "slice: transient stopped at $&tlast s"
+    quit 1
+  end
+  let worst = 0
+  let edge = 3
+  while edge le 4
+    let tstrobe = -1
+    meas tran tstrobe when v(strobe)=$&half rise=$&edge > /dev/null
+    if tstrobe le 0
+      echo "slice: no strobe at rising edge $&edge"
+      quit 1
+    end
+    let tcross = -1
+    if edge eq 3
+      meas tran tcross when v(therm)=$&upper rise=1 td=$&tstrobe > /dev/null
+    else
+      meas tran tcross when v(therm)=$&lower fall=1 td=$&tstrobe > /dev/null
+    end
+    let delay = tcross - tstrobe
+    if tcross le 0 or delay gt clockperiod
+      echo "slice: THERM missed the step at rising edge $&edge"
+      quit 1
+    end
+    if delay gt worst
+      let worst = delay
+    end
+    let edge = edge + 1
+  end
+  echo "decision $&overdrive $&worst"
+  destroy all
+  let run = run + 1
+end
+.endc
+.end

@@ -1,0 +1,132 @@
+import math
+
+import numpy as np
+import pytest
+
+from caurex.characterise import (
+    CharacteriseError,
+    Characterisation,
+    NoiseFigures,
+    SliceFigures,
+    bracket,
+    mismatch_header,
+    parse_ladder,
+    parse_noise,
+    parse_slice,
+)
+
+HEADER = """* slow speed=1
+.lib /pdk/models/cornerMOSlv.lib mos_ss
+.lib /pdk/models/cornerMOShv.lib mos_ss
+.lib /pdk/models/cornerRES.lib res_wcs
+.lib /pdk/models/cornerCAP.lib cap_wcs
+.lib /pdk/models/cornerHBT.lib hbt_wcs
+.option seed=1
+.temp -20
+"""
+
+
+def lines_of(cases, name):
+    return (cases / name).read_text().splitlines()
+
+
+def test_ladder_known_answer(cases):
+    taps = parse_ladder(lines_of(cases, "model/ladder_op.txt"))
+    assert taps[8] == pytest.approx(0.601)
+    assert taps[1] == pytest.approx(0.38925)
+    assert taps[0] == pytest.approx(0.359) and taps[16] == pytest.approx(0.843)
+
+
+def test_ladder_order_of_lines_does_not_matter(cases):
+    lines = lines_of(cases, "model/ladder_op.txt")
+    np.testing.assert_allclose(parse_ladder(lines[::-1]), parse_ladder(lines))
+
+
+@pytest.mark.parametrize("change", ["drop", "garble", "repeat", "fold"])
+def test_ladder_bad_logs_fail(cases, change):
+    lines = lines_of(cases, "model/ladder_op.txt")
+    if change == "drop":
+        lines = [line for line in lines if line != "tap 9 0"]
+    elif change == "garble":
+        lines = [line.replace("tap 9 0", "tap 9 nan") for line in lines]
+    elif change == "repeat":
+        lines.append("tap 3 0.006")
+    else:
+        lines = [line.replace("tap 9 0", "tap 9 0.1") for line in lines]
+    with pytest.raises(CharacteriseError):
+        parse_ladder(lines)
+
+
+def test_slice_known_answer(cases):
+    figures = parse_slice(lines_of(cases, "model/slice_characterise.txt"), 8)
+    assert figures.tap == pytest.approx(0.6)
+    assert figures.offset == pytest.approx(-2.03125e-3)
+    assert figures.memory_low == pytest.approx(0.65625e-3)
+    assert figures.memory_high == pytest.approx(-1.03125e-3)
+    assert figures.decision_1mv == pytest.approx(0.7e-9)
+    assert figures.tau == pytest.approx(0.2e-9 / math.log(10))
+
+
+def test_slice_steps_in_any_order(cases):
+    lines = lines_of(cases, "model/slice_characterise.txt")
+    assert parse_slice(lines[::-1], 8) == parse_slice(lines, 8)
+
+
+@pytest.mark.parametrize("change", ["no_tap", "no_decision", "short", "garbled", "no_bracket"])
+def test_slice_bad_logs_fail(cases, change):
+    lines = lines_of(cases, "model/slice_characterise.txt")
+    if change == "no_tap":
+        lines = [line for line in lines if not line.startswith("tap_volts")]
+    elif change == "no_decision":
+        lines = [line for line in lines if not line.startswith("decision 0.01")]
+    elif change == "short":
+        lines = [line for line in lines if not line.startswith("bisect 2 0.59703125")]
+    elif change == "garbled":
+        lines = [line.replace("bisect 1 0.59834375 0", "bisect 1 0.5983x 0") for line in lines]
+    else:
+        lines = [line.replace(" 1", " 0") if line.startswith("bisect 0") else line for line in lines]
+    with pytest.raises(CharacteriseError):
+        parse_slice(lines, 8)
+
+
+def test_bracket_unequal_values_both_orders():
+    steps = [(0.50, 1), (0.49, 0), (0.495, 1), (0.4925, 0)]
+    assert bracket(steps, "case") == pytest.approx(0.49375)
+    assert bracket(steps[::-1], "case") == pytest.approx(0.49375)
+    with pytest.raises(CharacteriseError):
+        bracket([(0.5, 0), (0.49, 1)], "case")
+
+
+def test_mismatch_header():
+    text = mismatch_header(HEADER, 7)
+    assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text and "cap_wcs_mismatch" in text
+    assert "cornerMOShv.lib mos_ss\n" in text and "hbt_wcs\n" in text
+    assert text.count(".option seed") == 1 and ".option seed=7" in text
+    with pytest.raises(CharacteriseError):
+        mismatch_header(HEADER.replace("cornerRES", "cornerOTHER"), 7)
+
+
+def test_noise_known_answer():
+    figures = parse_noise(["noise_gain 8.0", "noise_output_v 1.6e-3"], temp=27.0)
+    assert figures.preamp_v == pytest.approx(0.2e-3)
+    # 4 kT/C at 300.15 K and 150 fF, then twice the preamp's power
+    sampled = math.sqrt(4 * 1.380649e-23 * 300.15 / 150e-15)
+    assert figures.input_v == pytest.approx(math.sqrt(2 * 0.2e-3**2 + sampled**2))
+    with pytest.raises(CharacteriseError):
+        parse_noise(["noise_gain 8.0"], temp=27.0)
+    with pytest.raises(CharacteriseError):
+        parse_noise(["noise_gain 8.0", "noise_output_v -1e-3"], temp=27.0)
+
+
+def test_interpolation_between_taps():
+    ladder = 0.35 + 0.03125 * np.arange(17)
+    result = Characterisation(ladder=ladder)
+    for index, offset in ((1, 1e-3), (8, -1e-3), (15, 3e-3)):
+        result.slices[index] = SliceFigures(index, ladder[index], ladder[index] + offset, 0, 0, 7e-10, 5e-10)
+    result.noise = NoiseFigures(gain=8.0, output_v=1.6e-3, temp=27.0)
+    table = result.slice_table()
+    assert [row[0] for row in table] == list(range(1, 16))
+    assert table[0][2] == pytest.approx(1e-3) and table[7][2] == pytest.approx(-1e-3)
+    assert table[4][2] == pytest.approx(1e-3 - 2e-3 * 4 / 7)
+    assert table[11][2] == pytest.approx(-1e-3 + 4e-3 * 4 / 7)
+    assert table[5][1] == pytest.approx(ladder[6])
