@@ -10,7 +10,7 @@ KLAYOUT     := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SLICE_GDS   := build/gds/slice.gds
 
 .PHONY: all cosim lint layout layout-plot rules test pytest signoff pending sizing clean \
-	$(BENCHES) switch budget crossings converter40
+	$(BENCHES) linearity yield agreement encoder flow switch budget crossings converter40 datasheet
 
 all: cosim layout
 
@@ -69,6 +69,20 @@ converter: cosim
 threshold decision preamp kickback power:
 	$(SIM) $@ --corner typical --samples 0 --at speed=1
 
+# MODEL AND LOGIC BENCHES
+# linearity and agreement at typical, yield at the slow corner of its row, both speeds where the row has them
+linearity:
+	$(SIM) linearity --corner typical --at speed=0,1
+
+yield:
+	$(SIM) yield --corner slow --at speed=0,1
+
+agreement: cosim
+	$(SIM) agreement --corner typical
+
+encoder flow:
+	$(SIM) $@
+
 # switch resistance over the input range, typical and slow; gates no row
 switch:
 	$(SIM) switch --corner typical
@@ -97,6 +111,16 @@ converter40: cosim
 	for corner in typical slow fast; do \
 		$(SIM) converter --corner $$corner --samples 0 --at speed=0 --at fclk_mhz=40 --out build/converter40/$$corner || exit 1; \
 	done
+
+# DATASHEET PLOTS
+# from the last whole run of signoff/caurex.toml (make signoff) and one overdrive sweep;
+# doc/plots/sources.txt names the run folder of each plot
+SIGNOFF_RUN := build/signoff/caurex
+datasheet:
+	signoff sim design/budget.toml overdrive --corner typical --samples 0 --at speed=1 \
+		--at overdrive=0.0003,0.001,0.003,0.01,0.03 --out build/datasheet/overdrive
+	python3 doc/plots.py --converter $(SIGNOFF_RUN)/spec/converter/typical_fclk_mhz_160.0_speed_1.0 \
+		--linearity $(SIGNOFF_RUN) --threshold $(SIGNOFF_RUN) --overdrive build/datasheet/overdrive --out doc/plots
 
 # SIZING TABLES
 sizing:

@@ -82,7 +82,11 @@ def mismatch_header(header: str, seed: int) -> str:
         if match and not match.group(2).endswith("_mismatch") and re.search(r"corner(MOSlv|RES|CAP)\.lib", line):
             line = f"{match.group(1)}{match.group(2)}_mismatch"
             swapped += 1
-        if re.match(r"^\.option\s+seed\s*=", line, re.IGNORECASE):
+        seeded = re.match(r"^\.option\s+(.*)$", line, re.IGNORECASE)
+        if seeded and re.search(r"\bseed\s*=", seeded.group(1)):
+            rest = re.sub(r"\bseed\s*=\s*\S+", "", seeded.group(1)).strip()
+            if rest:
+                lines.append(f".option {rest}")
             continue
         lines.append(line)
     if swapped != 3:
@@ -101,12 +105,13 @@ def compose(title: str, header: Path, netlist: Path, body: str, *, fixture: bool
 
 def run_deck(folder: Path, name: str, deck: str) -> list[str]:
     """Run one deck with ngspice in folder, one thread, and return its log lines."""
-    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck)
     with log.open("w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", str(path.resolve())], cwd=path.parent, stdout=out,
+                                stderr=subprocess.STDOUT)
     lines = log.read_text(errors="replace").splitlines()
     if result.returncode != 0:
         tail = " | ".join(lines[-3:])

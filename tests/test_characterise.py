@@ -21,7 +21,7 @@ HEADER = """* slow speed=1
 .lib /pdk/models/cornerRES.lib res_wcs
 .lib /pdk/models/cornerCAP.lib cap_wcs
 .lib /pdk/models/cornerHBT.lib hbt_wcs
-.option seed=1
+.option seed=1 method=gear
 .temp -20
 """
 
@@ -101,7 +101,8 @@ def test_mismatch_header():
     text = mismatch_header(HEADER, 7)
     assert "mos_ss_mismatch" in text and "res_wcs_mismatch" in text and "cap_wcs_mismatch" in text
     assert "cornerMOShv.lib mos_ss\n" in text and "hbt_wcs\n" in text
-    assert text.count(".option seed") == 1 and ".option seed=7" in text
+    assert text.count("seed=") == 1 and ".option seed=7" in text
+    assert ".option method=gear" in text
     with pytest.raises(CharacteriseError):
         mismatch_header(HEADER.replace("cornerRES", "cornerOTHER"), 7)
 

@@ -21,9 +21,14 @@ save v(therm) v(strobe) v(tap)
 * THRESHOLD SEARCHES
 * THERM is read 2 ns after the third rising CLK edge, the decision that follows the sample at
 * the second. Search 0 holds VIN steady; searches 1 and 2 put the second sample at VREFN and VREFP.
-* The steady search spans 20 mV about the tap in 6 steps, the others 12 mV about the steady
-* threshold in 6 steps, which leaves brackets of 0.3 and 0.2 mV.
+* A steady search alone (mismatch draws) reads the second edge's decision, as the threshold bench does.
+* The steady search spans 20 mV about the tap in 6 steps, the others 24 mV about the steady
+* threshold in 7 steps, which leaves brackets of 0.3 and 0.2 mV. At the slow corner a sample at
+* VREFP moves the threshold of slice 1 by about 6 mV.
 let tread = 2.5 * clockperiod + 2e-9
+if searches lt 3
+  let tread = 1.5 * clockperiod + 2e-9
+end
 let tdelay = 2 * clockperiod
 let tend = tdelay + 50e-12
 let search = 0
@@ -31,14 +36,16 @@ while search lt searches
   if search eq 0
     let low = tapguess - 0.01
     let high = tapguess + 0.01
+    let steps = 6
   else
-    let low = steady - 0.006
-    let high = steady + 0.006
+    let low = steady - 0.012
+    let high = steady + 0.012
+    let steps = 7
   end
   let ones = 0
   let zeros = 0
   let step = 0
-  while step lt 6
+  while step lt steps
     let vin = (low + high) / 2
     let rail = 0
     if search eq 1

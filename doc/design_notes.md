@@ -449,3 +449,69 @@ and sets its OpenMP threads to match.
 
 - Fix: the export is gone, and `make signoff` no longer passes `-j`, so
   signoff takes every core that the process may run on.
+
+## Model characterisation
+
+The model takes its parameters from the transistors inside each model bench
+(linearity, yield, agreement), on the netlists that signoff hands the bench:
+
+- the ladder's operating point with the references behind their 20 ohm
+  sources, which gives every tap, with the ends moved inward by 7.9 to 9.3 mV;
+- at taps 1, 8 and 15, the slice threshold with VIN held, after a sample at
+  VREFN and after one at VREFP (the memory term), each by bisection from a
+  fresh start with the whole clock running, and the decision time at 1 and
+  10 mV, which gives the latch time constant;
+- the preamplifier's output noise from .noise with its real load, referred to
+  the input by its low-frequency gain, counted twice for output offset
+  storage, plus four kT/C samples of Cs. This is an estimate (0.36 to 0.51 mV
+  rms), not a measured figure.
+
+Offsets and memory terms of slices 2 to 7 and 9 to 14 are interpolated
+linearly in the tap index between the characterised taps. The memory term is
+taken as linear in the previous sample's distance from the tap, reaching the
+measured value at the rail.
+
+## Mismatch ladder runs simulated the nominal ladder
+
+The first yield run found no ladder mismatch at all (0 % a segment). The
+runner started ngspice on the deck's bare file name in the bench's own folder,
+so each mismatch folder's ladder log came from the nominal deck of the
+characterisation, while the threshold runs (named differently) were right.
+
+- Fix: ngspice gets the deck's full path and runs in the deck's folder. The
+  seeded header also keeps the other options of signoff's seed line (it had
+  dropped method=gear).
+
+## Model noise repeated the same draw in Verilator
+
+Verilator 5.046 leaves the seed of `$random(seed)` unchanged, so every
+Gaussian draw of the model was the same number and the noise became a fixed
+offset. Icarus advances it, so the two simulators also disagreed.
+
+- Fix: the model draws from a 32-bit xorshift of its own. tests/test_model.py
+  checks the spread of the decisions at one sigma from the tap and that
+  Verilator and Icarus give the same codes.
+
+## Memory term at tap 1 after a sample at VREFP (slow corner)
+
+The model characterisation measures the threshold after a sample at either
+rail at taps 1, 8 and 15. At typical and fast every term is within 0.7 mV,
+and at slow most are within 1.2 mV, but slice 1 after a sample at VREFP moves
+by -5.7 mV at speed 1 (linearity and yield runs, slow). The review's target
+is 0.5 mV.
+
+The waveform (slice 1 at slow, VIN at the threshold after a sample at
+0.85 V, against a steady VIN) shows the cause. When P1 puts the bottom plate
+back on the tap, the top plate falls by about 0.3 V, and the P1E clamps must
+pull it back to VCM. Near VCM the NMOS clamp has 0.38 V of gate drive at
+1.08 V and is off, and the PMOS clamp has 0.7 V and little overdrive at -20 C,
+so the last tens of mV settle with about 0.9 ns and 5 mV is left on the
+preamp input when P1E ends. The preamp output is still following it, so the
+stored offset misses. A kick upward (tap 15 after VREFN) leaves the PMOS clamp
+with its source at the higher top plate and settles fast, which is why only
+the bottom taps after a high sample are hit.
+
+- Not fixed in this issue. The fix is a wider PMOS clamp or a bootstrapped
+  NMOS clamp gate on the sampler's top plates, which needs the slice rows run
+  again. The model carries the term, the row sndr is met at slow on
+  transistors, and the figure stands in signoff/pending.
