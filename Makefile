@@ -119,7 +119,7 @@ SIGNOFF_RUN := build/signoff/caurex
 datasheet:
 	signoff sim design/budget.toml overdrive --corner typical --samples 0 --at speed=1 \
 		--at overdrive=0.0003,0.001,0.003,0.01,0.03 --out build/datasheet/overdrive
-	python3 doc/plots.py --converter $(SIGNOFF_RUN)/spec/converter/typical_fclk_mhz_160.0_speed_1.0 \
+	python3 doc/plots.py --converter $(SIGNOFF_RUN)/spec/converter/typical_fclk_mhz_160_speed_1 \
 		--linearity $(SIGNOFF_RUN) --threshold $(SIGNOFF_RUN) --overdrive build/datasheet/overdrive --out doc/plots
 
 # SIZING TABLES

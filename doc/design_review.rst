@@ -34,10 +34,11 @@ the design met its row without it).
      - serious
      - P1S shorts the preamp outputs at the start of P1, and P1E runs
        until t_d after the falling CLK edge.
-     - memory bench of the error budget (threshold after a sample at
-       each rail, design notes); the model's memory term in the
-       linearity and agreement benches (not built); sndr and function at
-       every corner
+     - memory bench of the error budget; the linearity, yield and
+       agreement benches measure the threshold after a sample at each
+       rail at taps 1, 8 and 15 and the model carries it; sndr and
+       function at every corner. Slice 1 after a sample at VREFP moves
+       by -5.7 mV at slow (design notes, own pending row)
      - open
    * - 2
      - Switches dead at mid-scale at the slow corner. A plain
@@ -84,8 +85,9 @@ the design met its row without it).
      - serious
      - Ladder of 1.0 kohm since the slice revision, for kickback (about
        10 mV at each end), sine at -0.5 dBFS, INL by endpoint fit.
-     - kickback at every corner; sndr; linearity (not built)
-     - not built
+     - kickback at every corner; sndr; dnl and inl of the linearity
+       bench, which takes the taps from the ladder's operating point
+     - met
    * - 7
      - CI time. The runs that rows, samples, corners and faults imply
        come to about 260 CPU minutes.
@@ -93,9 +95,9 @@ the design met its row without it).
      - Per-run CPU targets (threshold 12 s and 20 s, converter 12 min),
        one search per tap in the linearity bench, CI time recorded at
        each landing.
-     - CI time in the closing note of each landing; the spec check took
-       35 min on a clean clone at this landing, with design runs sharing
-       the 8 cores
+     - CI time in the closing note of each landing. With the model
+       benches and all five faults, `make signoff` took 57 min on 8 cores
+       (design notes, CI time with the model benches)
      - open
    * - 8
      - The decision bench could not measure. With a constant overdrive
@@ -139,8 +141,9 @@ the design met its row without it).
        the port table and datasheet, measured with a near-Nyquist input
        at every corner.
      - the converter bench prints the effective sampling delay; make
-       converter40 runs 40 MS/s (not run yet, own pending row)
-     - open
+       converter40 gave -0.81, -0.69 and -0.79 ns at typical, slow and
+       fast at 40 MS/s, and the datasheet's port table gives both speeds
+     - met
    * - 13
      - Only the Cs side has P1 and P2 switches, so their kick at the
        start of P2 reaches the preamp input as 30 to 44 mV differential,

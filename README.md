@@ -22,37 +22,48 @@ or 40 MS/s at a quarter of the preamplifier current.
 
 ## Results
 
-All figures below come from the schematic: hand-written netlists with junction
-areas and estimated wire loads. The slice is drawn and passes DRC, LVS and
-extraction, but its extraction does not hold the threshold yet, so no figure
-here is from an extracted layout (signoff/pending). Each figure comes from one
-`signoff sim` run of its bench on the final netlists, at the corner named,
-with `--schematic`; the clean-clone CI run repeats every row. The limits are
-the specification's. "slow" is ss, 1.08 V, -20 C and "fast" is ff, 1.32 V,
-85 C.
+The table follows the datasheet (doc/datasheet.md), which also gives the
+ports, the effective sampling delay at each speed, the model's characterised
+figures and the plots. Every figure comes from one `make signoff` run
+(`signoff run signoff/caurex.toml`) at commit e44961c on 8 cores, in which
+every row was met and the five planted faults were caught. "Schematic" means
+the hand-written netlists with junction areas and estimated wire loads,
+"model" the real-number model with parameters from the schematic's own slice
+benches, "logic" the encoder's RTL and "routed" the encoder after the stock
+OpenROAD flow. No figure comes from an extracted layout: the slice is drawn
+and passes DRC, LVS and extraction, but its extraction does not hold the
+threshold yet (signoff/pending). "slow" is ss, 1.08 V, -20 C and "fast" is
+ff, 1.32 V, 85 C.
 
-| Figure | Condition | Value | Limit | Status |
-|---|---|---|---|---|
-| Threshold error sigma | threshold bench, 30 mismatch samples, tap 8; typical, slow, fast at speed 1 | 0.98 / 1.12 / 1.21 mV | at most 3 mV (stretch 1.5 mV) | met |
-| Threshold error sigma | same at speed 0 | 0.82 / 0.64 / 1.02 mV | at most 3 mV (stretch 1.5 mV) | met |
-| Decision time | decision bench, +-1 mV about the threshold, STROBE to THERM at 90%; typical, slow, fast at speed 1 | 0.70 / 1.05 / 0.53 ns | at most 1.5 ns | met |
-| Decision time | same at speed 0 | 0.70 / 1.06 / 0.54 ns | at most 1.5 ns | met |
-| Preamplifier gain | preamp bench, real load; typical, slow, fast at speed 1 | 8.01 / 9.12 / 6.66 V/V | at least 6 | met |
-| Preamplifier gain | same at speed 0 | 9.89 / 11.06 / 8.55 V/V | at least 6 | met |
-| Preamplifier gain | ff, 1.08 V, 85 C (own row); speed 1, speed 0 | 6.52 / 7.59 V/V | at least 6 | met |
-| Ladder kickback | kickback bench, VIN alternating rail to rail; typical, slow, fast | 0.92 / 1.80 / 0.34 mV | at most 2 mV | met |
-| Largest code error | converter bench, 128 conversions of a -0.5 dBFS sine at 61/128 of the clock, 160 MS/s; typical (slow and fast: met in the clean-clone CI run, values not kept) | 1 LSB | at most 1 LSB | met |
-| SNDR | same records; typical (slow and fast: met in the CI run) | 25.9 dB | at least 23.5 dB | met |
-| SNDR, stretch | typical, 250 MS/s, clean-clone CI run | 25.8 dB | at least 23.5 dB | met |
-| Effective sampling delay | same records at typical (negative: before the CLK edge); -0.02, +0.19 and -0.12 ns at typical, slow and fast on these netlists with a one-pair hold-over, which leaves the strobe timing as it is (design notes) | -0.02 ns | none | 40 MS/s not run |
-| Power | power bench, typical, 160 MS/s | 3.58 mW | at most 4.0 mW | met |
-| Power | power bench, typical, 40 MS/s | 1.10 mW | at most 1.2 mW | met |
+| Row | Condition | typical | slow | fast | Limit | From |
+|---|---|---|---|---|---|---|
+| threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 0.98 mV | 1.12 mV | 1.21 mV | at most 3.0 mV | schematic |
+| threshold_sigma | same, speed 0 | 0.82 mV | 0.64 mV | 1.02 mV | at most 3.0 mV | schematic |
+| threshold_sigma_stretch | the same runs | 0.98 / 0.82 mV | 1.12 / 0.64 mV | 1.21 / 1.02 mV | at most 1.5 mV (stretch) | schematic |
+| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.69 ns | 1.05 ns | 0.53 ns | at most 1.5 ns | schematic |
+| decision_time | same, speed 0 | 0.70 ns | 1.06 ns | 0.54 ns | at most 1.5 ns | schematic |
+| preamp_gain | preamp bench, Cc and the latch as load, speed 1 | 8.01 | 9.12 | 6.66 | at least 6 V/V | schematic |
+| preamp_gain | same, speed 0 | 9.89 | 11.06 | 8.55 | at least 6 V/V | schematic |
+| preamp_gain_low_supply (own row) | ff, 1.08 V, 85 C; speed 1, speed 0 | | | 6.52 / 7.59 | at least 6 V/V | schematic |
+| kickback | kickback bench, tap error at the reference sampling edge, VIN rail to rail, 160 MS/s | 0.92 mV | 1.80 mV | 0.34 mV | at most 2.0 mV | schematic |
+| function_typical, function | converter bench, largest code error over 128 conversions of a -0.5 dBFS sine at 61/128 of 160 MHz | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | schematic |
+| sndr | the same records | 25.91 dB | 26.05 dB | 25.90 dB | at least 23.5 dB | schematic |
+| sndr_250_stretch | the same at 250 MS/s | 25.84 dB | | | at least 23.5 dB (stretch) | schematic |
+| power_160 | power bench, all supplies and references, 160 MS/s | 3.58 mW | | | at most 4.0 mW | schematic |
+| power_40 | power bench, 40 MS/s | 1.10 mW | | | at most 1.2 mW | schematic |
+| dnl | linearity bench, clocked ramp of 256 conversions an LSB, speed 1 / speed 0 | 0.012 / 0.013 LSB | 0.010 / 0.011 LSB | 0.011 / 0.011 LSB | at most 0.5 LSB | model |
+| inl | the same ramps, endpoint fit, speed 1 / speed 0 | 0.018 / 0.009 LSB | 0.012 / 0.008 LSB | 0.015 / 0.019 LSB | at most 0.5 LSB | model |
+| yield | yield bench, 1000 draws, no missing code and INL at most 0.5 LSB, speed 1 / speed 0 | | 100 / 100 % | | at least 99 % | model |
+| model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.05 dB | | | at most 1.0 dB | model and schematic |
+| encoder_bench | Verilator bench around the model: every code, 240 single bubbles, reset | 0 failures of 335 checks | | | 0 | logic |
+| encoder_reset | Icarus reset test, THERM at X, Z or toggling | 0 unknown bits of 321 samples | | | 0 | logic |
+| encoder_setup_slack | flow bench, 4.0 ns DCLK, worst of the slow and fast Liberty with a 5 % derate | 0.98 ns | | | at least 0 | routed |
+| encoder_hold_slack | the same | 0.10 ns | | | at least 0 | routed |
+| encoder_route | detailed-router violations | 0 | | | 0 | routed |
 
 The error budget of the threshold, term by term, and every design failure met
-on the way are in doc/design_notes.md. Rows that are not met yet, and parts
-that are not built yet (the model, the encoder's flow and the planted faults
-that go with them), are listed with their reasons in `signoff/pending`, which
-CI prints.
+on the way are in doc/design_notes.md. Rows and figures that are not met yet
+are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -61,21 +72,26 @@ make converter     # the whole converter on transistors at typical, with the enc
 make test          # pytest, then signoff run on each configuration, then the pending list
 ```
 
-Each bench also has its own target at typical (`make threshold`, `make decision`,
-`make preamp`, `make kickback`, `make power`), and `make switch` runs the
-switch bench at typical and slow. `make layout` draws the slice into
-build/gds/slice.gds and `make rules` measures LU.b and the wide-metal spacing
-rules on it. `make budget`, `make crossings` and `make converter40` are design
-runs outside CI, through design/budget.toml.
+Each transistor bench also has its own target at typical (`make threshold`,
+`make decision`, `make preamp`, `make kickback`, `make power`), and `make
+switch` runs the switch bench at typical and slow. The model benches run with
+`make linearity` and `make agreement` (typical) and `make yield` (slow), and
+the logic with `make encoder` and `make flow`. `make layout` draws the slice
+into build/gds/slice.gds and `make rules` measures LU.b and the wide-metal
+spacing rules on it. `make budget`, `make crossings` and `make converter40`
+are design runs outside CI, through design/budget.toml, and `make datasheet`
+draws the datasheet's plots from the last `make signoff` run.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 with the IHP SG13G2 models and OSDI devices (under `PDK_ROOT`) | every transistor bench |
-| Verilator | the encoder, built into an ngspice d_cosim library by `ngspice vlnggen` |
+| ngspice 45 with the IHP SG13G2 models and OSDI devices (under `PDK_ROOT`) | every transistor bench, and the characterisation inside the model benches |
+| Verilator | the encoder in the converter bench (an ngspice d_cosim library built by `ngspice vlnggen`), the model benches and the encoder bench |
+| Icarus Verilog | the encoder's reset test, and a cross-check of the model in the tests |
+| OpenROAD flow scripts with sg13g2_stdcell (under `FLOW_HOME`) | the encoder's flow bench |
 | yosys with read_slang | `make lint` |
-| Python 3.11 with numpy, pytest, matplotlib and klayout | measurement code in `caurex/`, the layout script and rule check, and their tests |
+| Python 3.11 with numpy, pytest, matplotlib and klayout | measurement code in `caurex/`, the layout script and rule check, the datasheet plots, and their tests |
 | KLayout with the kit's PCells | the slice layout |
 | `signoff` | the project's sign-off command |
 
@@ -90,10 +106,12 @@ list, and SIGNOFF FAIL fails CI.
 |---|---|
 | `ip/` | one hand-written subcircuit a file |
 | `rtl/` | the encoder and its d_cosim wrapper |
-| `benches/` | ngspice decks and their post scripts |
-| `caurex/` | measurement code (SNDR, code error, histogram linearity, thresholds) |
-| `design/` | gm/ID sweeps and the sizing script |
+| `model/` | the real-number model of the converter |
+| `benches/` | ngspice decks and their post scripts, the model benches with their characterisation decks (`benches/model/`), and the encoder's testbenches |
+| `flow/` | the encoder's OpenROAD flow script, configuration and constraints |
+| `caurex/` | measurement code (SNDR, code error, histogram linearity, thresholds, characterisation, the model runner, encoder and flow reports) |
+| `design/` | gm/ID sweeps, the sizing script and the design runs (error budget, crossings, overdrive) |
 | `tests/` | pytest cases (`tests/cases/` are written by the project) |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `layout/` | the slice layout script, its plot, the own rule check and the p/n symmetry check of the extraction |
-| `doc/` | design review, design notes and the slice layout plot |
+| `doc/` | datasheet, design review, design notes, the plot script and its plots |

@@ -515,3 +515,25 @@ the bottom taps after a high sample are hit.
   NMOS clamp gate on the sampler's top plates, which needs the slice rows run
   again. The model carries the term, the row sndr is met at slow on
   transistors, and the figure stands in signoff/pending.
+
+## CI time with the model benches
+
+With the model, encoder and flow benches and the ladder and bubble faults,
+`make signoff` took 57 min on 8 cores (243 CPU minutes): the spec check of
+signoff/caurex.toml 42 min and its faults 14 min. The plan's target is 30 to
+40 min.
+
+- The threshold bench's 180 mismatch runs come first (7 min), and the four
+  converter runs take about 20 min each when eight runs share the machine.
+- The agreement bench starts only when the first model benches free a core,
+  about 17 min in, and then runs its own converter deck (21 min) and the
+  characterisation (4 min), so it ends last.
+- signoff runs the ladder fault's six linearity runs two at a time, one
+  corner after the other, so the faults add 14 min after the spec check.
+- The encoder sits beside 1000 transistors in the converter deck, but the
+  deck with the encoder removed ran exactly as long (17 periods: 161 s
+  against 164 s), so the time is the transistors' own.
+
+This is not fixed in this issue. A faster converter deck or a shorter
+linearity characterisation is the next step, and each change to a bench must
+be run again at every corner.

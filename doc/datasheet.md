@@ -1,0 +1,211 @@
+# Caurex datasheet
+
+Caurex is a 4-bit flash ADC macro on IHP SG13G2 for the coarse stage of a
+pipelined or subranging converter. Fifteen slices compare the input with the
+taps of a 16-segment rppd ladder. Every preamplifier is autozeroed once a
+cycle with output offset storage, so the threshold error is set by the latch
+offset over the preamplifier gain and by switch charge injection, and not by
+the input pair. The macro runs from one 1.2 V supply on sg13_lv devices. The
+SPEED pin selects 160 MS/s, or 40 MS/s at a quarter of the preamplifier
+current. A registered thermometer-to-binary encoder with bubble correction
+(rtl/encoder.sv) turns THERM into CODE.
+
+## Block diagram
+
+```
+ VREFP ─┬─ R ─┬─ R ─ ... ─ R ─┬─ VREFN        CLK, SPEED ─▶ clockgen ─▶ STROBE P1 P1S P1E P2
+        │    tap1           tap15              IBIAS ─▶ bias ─▶ tail and bleed gate lines
+ slice k (15 of them):
+   tap k ─P1*─┐    ┌─P1E─ VCM             ┌─P1S─┐
+   VIN ──P2*──┴─Cs─┴─▶ preamp (+) ────────┴─────┴─▶ Cc ─┬─▶ double-tail latch ─▶ NOR SR ─▶ THERM[k]
+   VCM ─────────Cs'─┴─▶ preamp (−)                       └─P1E─ VCM
+   * transmission gates whose NMOS gate is bootstrapped
+ replica latch on VCM ─▶ integration done ─▶ end of P2 for all slices
+ THERM[15:1], DCLK ─▶ encoder (bubble correction, registered on DCLK) ─▶ CODE[3:0]
+```
+
+## Ports
+
+| Port | Direction | Value | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) | one supply for the analog blocks, latches and clocks |
+| VIN | input | 0.35 to 0.85 V | single-ended input (1 LSB = 31.25 mV), characterised with a 50 ohm source |
+| VREFP, VREFN | input | 0.85 V, 0.35 V | references, characterised with 20 ohm sources |
+| VCM | input | 0.70 V | common mode of the preamplifier and latch inputs during autozero |
+| IBIAS | input | 10 uA into the macro | reference current of the tail mirror |
+| CLK | input | 160 or 40 MHz, 50 % duty | the rising edge strobes the latches (effective sampling delay below) |
+| SPEED | input | 1 or 0 | 1 for 160 MS/s at full current, 0 for 40 MS/s at a quarter of the preamplifier current |
+| THERM[15:1] | output | CMOS | SR outputs, valid from 1.5 ns after the rising CLK edge to the next rising edge |
+| DCLK | output | CMOS | rises at the falling CLK edge, while THERM is valid, and clocks the encoder |
+| CODE[3:0] | output | CMOS | encoder output, registered on DCLK |
+| RST_N | input | CMOS | encoder reset, active low, asynchronous |
+
+The effective sampling instant is where the input best explains the codes of a
+near-Nyquist sine (128 conversions, converter bench). A negative delay means
+that the code belongs to VIN before the CLK edge. At 40 MS/s the preamplifier
+tracks with a quarter of its current, so its output lags a moving input by
+about 0.7 ns more than at 160 MS/s.
+
+| Speed | typical | slow | fast | Run |
+|---|---|---|---|---|
+| 160 MS/s (SPEED = 1) | -0.02 ns | +0.29 ns | -0.11 ns | Run S |
+| 40 MS/s (SPEED = 0) | -0.81 ns | -0.69 ns | -0.79 ns | Run C40 |
+
+The 40 MS/s figures are the middle of the best-scoring delays, which span
+0.13 ns at typical and 0.19 ns at slow; the score changes by one code error
+per LSB squared, so these figures carry about 0.1 ns of uncertainty.
+
+## Operating conditions
+
+| Corner | Process | VDD | Temperature | rppd, cmim |
+|---|---|---|---|---|
+| typical | tt | 1.2 V | 27 C | typical |
+| slow | ss | 1.08 V | -20 C | worst case |
+| fast | ff | 1.32 V | 85 C | best case |
+
+Every figure is after autozero and without trim. The crossings that no corner
+combines (ss at 1.32 V and -20 C, ss at 1.08 V and 85 C, ff at 1.08 V and
+-20 C, and the passives at the corner opposite the transistors) were run once
+on each block's shortest bench; they are in the design notes.
+
+## Performance
+
+All figures are from Run S unless the table names another run. "Schematic"
+means hand-written netlists with junction areas and estimated wire loads;
+"model" means the real-number model with parameters from the schematic's own
+slice benches inside the same bench; "logic" means the encoder's RTL; and
+"routed" means the encoder after the stock OpenROAD flow. No figure comes from
+an extracted layout (open items below).
+
+| Row | Condition | typical | slow | fast | Limit | From |
+|---|---|---|---|---|---|---|
+| threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 0.98 mV | 1.12 mV | 1.21 mV | at most 3.0 mV | schematic |
+| threshold_sigma | same, speed 0 | 0.82 mV | 0.64 mV | 1.02 mV | at most 3.0 mV | schematic |
+| threshold_sigma_stretch | the same runs | 0.98 / 0.82 mV | 1.12 / 0.64 mV | 1.21 / 1.02 mV | at most 1.5 mV (stretch) | schematic |
+| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.69 ns | 1.05 ns | 0.53 ns | at most 1.5 ns | schematic |
+| decision_time | same, speed 0 | 0.70 ns | 1.06 ns | 0.54 ns | at most 1.5 ns | schematic |
+| preamp_gain | preamp bench, Cc and the latch as load, speed 1 | 8.01 | 9.12 | 6.66 | at least 6 V/V | schematic |
+| preamp_gain | same, speed 0 | 9.89 | 11.06 | 8.55 | at least 6 V/V | schematic |
+| preamp_gain_low_supply (own row) | ff, 1.08 V, 85 C; speed 1, speed 0 | | | 6.52 / 7.59 | at least 6 V/V | schematic |
+| kickback | kickback bench, tap error at the reference sampling edge, VIN rail to rail, 160 MS/s | 0.92 mV | 1.80 mV | 0.34 mV | at most 2.0 mV | schematic |
+| function_typical, function | converter bench, largest code error over 128 conversions of a -0.5 dBFS sine at 61/128 of 160 MHz | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | schematic |
+| sndr | the same records | 25.91 dB | 26.05 dB | 25.90 dB | at least 23.5 dB | schematic |
+| sndr_250_stretch | the same at 250 MS/s | 25.84 dB | | | at least 23.5 dB (stretch) | schematic |
+| power_160 | power bench, all supplies and references, 160 MS/s | 3.58 mW | | | at most 4.0 mW | schematic |
+| power_40 | power bench, 40 MS/s | 1.10 mW | | | at most 1.2 mW | schematic |
+| dnl | linearity bench, clocked ramp of 256 conversions an LSB, speed 1 / speed 0 | 0.012 / 0.013 LSB | 0.010 / 0.011 LSB | 0.011 / 0.011 LSB | at most 0.5 LSB | model |
+| inl | the same ramps, endpoint fit, speed 1 / speed 0 | 0.018 / 0.009 LSB | 0.012 / 0.008 LSB | 0.015 / 0.019 LSB | at most 0.5 LSB | model |
+| yield | yield bench, 1000 draws, no missing code and INL at most 0.5 LSB, speed 1 / speed 0 | | 100 / 100 % | | at least 99 % | model |
+| model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.05 dB | | | at most 1.0 dB | model and schematic |
+| encoder_bench | Verilator bench around the model: every code, 240 single bubbles, reset | 0 failures of 335 checks | | | 0 | logic |
+| encoder_reset | Icarus reset test, THERM at X, Z or toggling | 0 unknown bits of 321 samples | | | 0 | logic |
+| encoder_setup_slack | flow bench, 4.0 ns DCLK, worst of the slow and fast Liberty with a 5 % derate | 0.98 ns | | | at least 0 | routed |
+| encoder_hold_slack | the same | 0.10 ns | | | at least 0 | routed |
+| encoder_route | detailed-router violations | 0 | | | 0 | routed |
+
+The model benches print more than their row. At the worst draw of the yield
+bench INL is 0.23 LSB (speed 1) and 0.12 LSB (speed 0). The agreement bench
+gives 25.91 dB on transistors and 25.96 dB from the model, with 11 of 128
+codes different. The encoder's slacks are those of the slow corner for setup
+(0.98 ns; 1.59 ns at fast) and of the fast corner for hold (0.10 ns; 0.26 ns
+at slow).
+
+Runs:
+
+- Run S: `make signoff` at commit e44961c on 8 cores, 2026-12-25: `signoff run signoff/caurex.toml` gave SIGNOFF PASS (19 of 19 rows met, its 3 planted faults caught) and `signoff run signoff/slice.toml` gave SIGNOFF OPEN (DRC, LVS, extraction and its 2 layout faults pass, the extracted slice's decisions row is pending), in 57 min. Report in build/signoff/caurex.
+- Run C40: `make converter40` (`signoff sim signoff/caurex.toml converter --at speed=0 --at fclk_mhz=40` at each corner), schematic, on the same netlists as Run S, 2026-12-25. It also gave SNDR 26.10, 25.87 and 25.94 dB and a largest code error of 1 LSB at typical, slow and fast at 40 MS/s.
+- Run D: `signoff sim design/budget.toml overdrive --corner typical --at speed=1 --at overdrive=0.0003,0.001,0.003,0.01,0.03` (part of `make datasheet`), schematic, 2026-12-25.
+
+## Model
+
+model/caurex.sv is a real-number SystemVerilog model of the converter with
+its encoder, and runs in Verilator and Icarus. Slice k decides on the input
+held at the rising CLK edge against
+
+threshold(k) = tap(k) + offset(k) + memory(k, previous input) + noise(k) x N(0, 1),
+
+and keeps its previous decision when its latch would need longer than half a
+period, with decision time t(1 mV) + tau x ln(1 mV / |overdrive|). Each model
+bench characterises the slice on the transistors first, at its own corner and
+speed: the ladder's operating point for every tap, then at taps 1, 8 and 15
+the threshold with a steady input and after a sample at either rail, and the
+decision time at 1 and 10 mV. Taps in between are interpolated linearly. The
+noise is an estimate from .noise of the preamplifier with its real load plus
+kT/C of the sampling capacitor; it is not a measured figure.
+
+| Figure (Run S, linearity bench) | typical s1 / s0 | slow s1 / s0 | fast s1 / s0 |
+|---|---|---|---|
+| tap 1 and tap 15 moved inward by the reference sources | 8.56 mV | 7.90 mV | 9.33 mV |
+| offset at taps 1, 8, 15, speed 1 | -0.47, 0.16, 0.47 mV | 0.47, 0.48, 0.47 mV | -1.09, -0.15, -0.15 mV |
+| offset at taps 1, 8, 15, speed 0 | -0.16, 0.16, 0.16 mV | -0.16, 0.16, 0.16 mV | -1.09, -0.15, -0.15 mV |
+| memory after VREFN / VREFP, tap 1, speed 1 | -0.09 / 0.28 mV | -0.66 / -5.72 mV | -0.09 / 0.09 mV |
+| memory after VREFN / VREFP, tap 8, speed 1 | -0.47 / 0.28 mV | -1.03 / -1.22 mV | -0.09 / 0.09 mV |
+| memory after VREFN / VREFP, tap 15, speed 1 | -0.66 / -0.09 mV | -1.03 / 0.28 mV | -0.09 / 0.09 mV |
+| largest memory term, speed 0 | 0.28 mV | 0.66 mV | 0.09 mV |
+| decision time at 1 mV, slowest tap | 0.70 / 0.69 ns | 1.07 / 1.04 ns | 0.53 / 0.54 ns |
+| latch time constant tau | 42 / 40 ps | 86 / 79 ps | 29 / 29 ps |
+| input-referred noise estimate | 0.45 / 0.41 mV rms | 0.40 / 0.36 mV rms | 0.51 / 0.46 mV rms |
+
+The searches resolve 0.3 mV (steady) and 0.19 mV (after a rail), so memory
+terms of about 0.1 mV are at the resolution. The yield bench adds mismatch
+from 20 seeded transistor runs of slice 8 with its tap (offset sigma 1.23 mV
+at speed 1 and 0.60 mV at speed 0) and 20 seeded runs of the ladder (0.34 % a
+segment), and draws 1000 converters from them.
+
+## Encoder
+
+The encoder is a majority vote of each thermometer line with its neighbours,
+a one-hot transition and a 4-bit register on DCLK with an active-low
+asynchronous reset. It passes its Verilator bench (every code, all 240 single
+bubbles, reset mid-stream) and the Icarus reset test, and the kit's stock
+OpenROAD flow takes it to a routed block on sg13g2_stdcell at a 4.0 ns clock.
+
+| Figure (Run S, flow bench) | Value |
+|---|---|
+| clock | DCLK at 4.0 ns (250 MHz) |
+| setup slack, slow Liberty (1.08 V, 125 C), 5 % derate | 0.98 ns |
+| setup slack, fast Liberty (1.32 V, -40 C), 5 % derate | 1.59 ns |
+| hold slack, fast / slow, 5 % derate | 0.10 / 0.26 ns |
+| detailed-router violations | 0 |
+
+THERM is constrained to arrive 2.0 ns after DCLK and CODE is given 1.2 ns to
+the next stage. The flow's Liberty corners are those of the cell library
+(125 C and -40 C), not the macro's, and the wiring is extracted at one
+nominal corner only.
+
+## Plots
+
+![Output spectrum](plots/spectrum.png)
+
+Output spectrum of 128 coherent conversions at 160 MS/s, typical, schematic
+(Run S, converter bench).
+
+![DNL and INL](plots/linearity.png)
+
+DNL and INL of the model's clocked ramp at every corner and speed (Run S,
+linearity bench).
+
+![Threshold error](plots/threshold.png)
+
+Threshold error of slice 8 over 30 mismatch samples at typical, both speeds,
+schematic (Run S, threshold bench).
+
+![Decision time](plots/overdrive.png)
+
+Decision time from STROBE to THERM at 90 % against the overdrive at VIN,
+typical, speed 1, schematic (Run D).
+
+![Slice layout](slice_layout.png)
+
+The drawn slice, 42.2 x 218 um (layout/slice.py). It passes DRC, LVS and
+C-only extraction (signoff/slice.toml), but its extraction does not hold the
+threshold yet, so no figure above comes from it.
+
+## Open items
+
+Every figure above is from the schematic or the model. The specification
+holds threshold_sigma and decision_time on the extracted slice; after three
+layout attempts the extraction moves the threshold by +6 to +16 mV, so these
+two rows stand in signoff/pending with their attempts in the design notes.
+The memory term of slice 1 at slow (-5.7 mV against a 0.5 mV design target)
+is also pending.
