@@ -35,7 +35,7 @@ current. A registered thermometer-to-binary encoder with bubble correction
 | IBIAS | input | 10 uA into the macro | reference current of the tail mirror |
 | CLK | input | 160 or 40 MHz, 50 % duty | the rising edge strobes the latches (effective sampling delay below) |
 | SPEED | input | 1 or 0 | 1 for 160 MS/s at full current, 0 for 40 MS/s at a quarter of the preamplifier current |
-| THERM[15:1] | output | CMOS | SR outputs, valid from 1.5 ns after the rising CLK edge to the next rising edge |
+| THERM[15:1] | output | CMOS | SR outputs, valid from 2 ns after the rising CLK edge to the next rising edge (the benches read THERM there) |
 | DCLK | output | CMOS | rises at the falling CLK edge, while THERM is valid, and clocks the encoder |
 | CODE[3:0] | output | CMOS | encoder output, registered on DCLK |
 | RST_N | input | CMOS | encoder reset, active low, asynchronous |
@@ -51,9 +51,10 @@ about 0.7 ns more than at 160 MS/s.
 | 160 MS/s (SPEED = 1) | -0.02 ns | +0.29 ns | -0.11 ns | Run S |
 | 40 MS/s (SPEED = 0) | -0.81 ns | -0.69 ns | -0.79 ns | Run C40 |
 
-The 40 MS/s figures are the middle of the best-scoring delays, which span
-0.13 ns at typical and 0.19 ns at slow; the score changes by one code error
-per LSB squared, so these figures carry about 0.1 ns of uncertainty.
+Each figure is the middle of the delays with the fewest squared code errors.
+At 40 MS/s these delays span 0.13 ns at typical and 0.19 ns at slow, and the
+next best delays score only one code error more, so the 40 MS/s figures carry
+about 0.1 ns of uncertainty.
 
 ## Operating conditions
 
