@@ -530,6 +530,10 @@ signoff/caurex.toml 42 min and its faults 14 min. The plan's target is 30 to
   characterisation (4 min), so it ends last.
 - signoff runs the ladder fault's six linearity runs two at a time, one
   corner after the other, so the faults add 14 min after the spec check.
+- The model benches miss their CPU targets when eight runs share the
+  machine: linearity 3.6 to 5.4 min (target 3), yield 8.7 and 11.8 min
+  (target 8) and agreement 24 min (target 15). The speed 0 runs are the
+  longer ones, since each search step simulates 25 ns periods.
 - The encoder sits beside 1000 transistors in the converter deck, but the
   deck with the encoder removed ran exactly as long (17 periods: 161 s
   against 164 s), so the time is the transistors' own.
