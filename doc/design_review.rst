@@ -96,8 +96,8 @@ the design met its row without it).
        one search per tap in the linearity bench, CI time recorded at
        each landing.
      - CI time in the closing note of each landing. With the model
-       benches and all five faults, `make signoff` took 57 min on 8 cores
-       (design notes, CI time with the model benches)
+       benches and all five faults, a clean-clone CI run took 51 min on 8
+       cores (design notes, CI time with the model benches)
      - open
    * - 8
      - The decision bench could not measure. With a constant overdrive

@@ -519,9 +519,10 @@ the bottom taps after a high sample are hit.
 ## CI time with the model benches
 
 With the model, encoder and flow benches and the ladder and bubble faults,
-`make signoff` took 57 min on 8 cores (243 CPU minutes): the spec check of
-signoff/caurex.toml 42 min and its faults 14 min. The plan's target is 30 to
-40 min.
+`make signoff` took 57 min on 8 cores (243 CPU minutes), with the spec check
+of signoff/caurex.toml at 42 min and its faults at 14 min. A clean-clone
+`.ci/run` with an empty HOME then took 51 min (spec check 37 min, faults
+13 min). The plan's target is 30 to 40 min.
 
 - The threshold bench's 180 mismatch runs come first (7 min), and the four
   converter runs take about 20 min each when eight runs share the machine.
