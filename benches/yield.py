@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from caurex import model  # noqa: E402
 from caurex.bench import CLOCK_MHZ, FAILURES, fail, print_characterisation  # noqa: E402
-from caurex.characterise import Corner, characterise, ladder_taps, mismatch_header, threshold_sample  # noqa: E402
+from caurex.characterise import Corner, characterise, ladder_taps, seeded_header, threshold_sample  # noqa: E402
 from caurex.converter import LSB, VIN_HIGH, VIN_LOW  # noqa: E402
 from caurex.linearity import histogram_linearity  # noqa: E402
 from caurex.model import ParameterSet  # noqa: E402
@@ -62,10 +62,9 @@ def main() -> int:
         offsets = []
         ladders = []
         for seed in range(1, MISMATCH_RUNS + 1):
-            figures = threshold_sample(corner, seed, MISMATCH_TAP, float(result.ladder[MISMATCH_TAP]))
+            header = seeded_header(corner, seed)
+            figures = threshold_sample(corner, header, seed, MISMATCH_TAP, float(result.ladder[MISMATCH_TAP]))
             offsets.append(figures.offset)
-            header = corner.folder / f"mismatch{seed}" / "header.spice"
-            header.write_text(mismatch_header(corner.header.read_text(), seed))
             ladders.append(ladder_taps(corner, header, f"mismatch{seed}/ladder"))
         offset_sigma = float(np.std(offsets, ddof=1))
         segment_sigma = segment_spread(ladders)

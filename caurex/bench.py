@@ -1,11 +1,10 @@
 from __future__ import annotations
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from .characterise import Characterisation, CharacteriseError, Corner
+from .characterise import Characterisation, CharacteriseError
 from .converter import LSB, VIN_HIGH, VIN_LOW
 from .model import ModelError, ParameterSet
 
@@ -40,7 +39,3 @@ def fail(name: str, problem: Exception) -> int:
     print(f"{name}: {problem}", file=sys.stderr)
     return 1
 
-
-def folder_of(corner: Corner) -> Path:
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    return corner.folder

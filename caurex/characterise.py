@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .converter import LSB, VIN_LOW
+from .threshold import BisectError, threshold_from_bisection
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -196,14 +197,10 @@ class SliceFigures:
 
 def bracket(steps, source: str) -> float:
     """Midpoint of the highest input decided 0 and the lowest decided 1."""
-    zeros = [vin for vin, decision in steps if decision == 0]
-    ones = [vin for vin, decision in steps if decision == 1]
-    if not zeros or not ones:
-        raise CharacteriseError(f"{source}: search found no bracket")
-    low, high = max(zeros), min(ones)
-    if high <= low:
-        raise CharacteriseError(f"{source}: decided 1 at {high} V but 0 at {low} V")
-    return (low + high) / 2.0
+    try:
+        return threshold_from_bisection(steps, min_steps=1).volts
+    except BisectError as problem:
+        raise CharacteriseError(f"{source}: {problem}") from None
 
 
 def parse_slice(lines, tap_index: int, source: str = "<log>", searches: int = 3, min_steps: int = 6) -> SliceFigures:
@@ -251,12 +248,17 @@ def characterise_slice(corner: Corner, tap_index: int, tap_guess: float) -> Slic
     return parse_slice(run_deck(corner.folder, name, deck), tap_index, str(corner.folder / f"{name}.log"))
 
 
-def threshold_sample(corner: Corner, seed: int, tap_index: int, tap_guess: float) -> SliceFigures:
-    """Steady threshold of one mismatch draw, in its own folder and header."""
-    folder = corner.folder / f"mismatch{seed}"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
+def seeded_header(corner: Corner, seed: int) -> Path:
+    """The corner header of one mismatch draw, written into the draw's own folder."""
+    header = corner.folder / f"mismatch{seed}" / "header.spice"
+    header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text(mismatch_header(corner.header.read_text(), seed))
+    return header
+
+
+def threshold_sample(corner: Corner, header: Path, seed: int, tap_index: int, tap_guess: float) -> SliceFigures:
+    """Steady threshold of one mismatch draw, beside its seeded header."""
+    folder = header.parent
     deck = compose(
         f"Caurex slice threshold, mismatch draw {seed}",
         header,
