@@ -22,8 +22,12 @@ xmresetn outn din vss vss sg13_lv_nmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.6
 
 * INTEGRATION DONE
 * every latch carries the same NOR on dip and din, so the replica that ends P2 loads its nodes like the slices do
-xmdonepa donemid dip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdonepb done din donemid vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Two PMOS stacks in parallel, with their gate order swapped, give dip and din the same load. A single
+* stack put one of them at VDD and the other beside the output, and that difference moved the threshold.
+xmdonepa donemida dip vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdonepb done din donemida vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdonepc donemidb din vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdonepd done dip donemidb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmdonena done dip vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmdonenb done din vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends latch
