@@ -89,12 +89,13 @@ switch:
 	$(SIM) switch --corner slow
 
 # DESIGN RUNS
-# error-budget terms at the three corners, speed 1; results go into doc/design_notes.md
+# error-budget terms at the three corners, speed 1, and the memory term at taps 1, 8 and 15 at both
+# speeds; results go into doc/design_notes.md
 budget:
 	for corner in typical slow fast; do \
 		$(BUDGET) latchoffset --corner $$corner --samples 30 --out build/budget/latch || exit 1; \
 		$(BUDGET) slicewave --corner $$corner --samples 0 --at speed=1 --out build/budget/wave || exit 1; \
-		$(BUDGET) memory --corner $$corner --samples 0 --at speed=1 --out build/budget/memory || exit 1; \
+		$(BUDGET) memory --corner $$corner --samples 0 --at speed=0,1 --at tapindex=1,8,15 --out build/budget/memory || exit 1; \
 	done
 	$(BUDGET) slicewave --corner typical --samples 30 --at speed=1 --out build/budget/wave
 

@@ -41,32 +41,38 @@ xdut vin vrefp vrefn vcm ibias clk speed therm1 therm2 therm3 therm4 therm5 ther
 .tran 10p {tstop}
 
 .control
-save v(vdd) v(xdut.p1e) v(xdut.p1eb) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5)
+save v(vdd) v(vcm) v(xdut.p1eh) v(xdut.p1eb) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5)
 + v(xdut.tap6) v(xdut.tap7) v(xdut.tap8) v(xdut.tap9) v(xdut.tap10) v(xdut.tap11) v(xdut.tap12)
 + v(xdut.tap13) v(xdut.tap14) v(xdut.tap15)
 run
 
 * ERROR AT THE SAMPLING EDGE
 * A tap at rest is its level at t = 0, from the deck's own operating point, where the ladder
-* carries its DC current alone. P1EB leads P1E by a gate, and its rise lifts VCM and every tap
-* by up to 25 mV within the edge, so each tap is read 0.3 ns before P1EB rises through VDD/2,
-* ahead of that edge at every corner. The reading at the P1E crossing is printed as edge_error_mv.
+* carries its DC current alone. The clamps open as p1eh falls after P1EB rises, and their release
+* moves VCM and every tap within the edge, so each tap is read 0.3 ns before P1EB rises through
+* VDD/2, ahead of that edge at every corner.
+* The reference is sampled where p1eh falls through VDD, which leaves the NMOS clamps about their
+* threshold at VCM. Each tap's level there is printed as edge_error_mv, and its error against VCM
+* there, which is what Cs stores, as tapK_against_vcm_mv.
 let half = v(vdd)[0] / 2
+let supply = v(vdd)[0]
 let error_mv = 0
 let edge_error_mv = 0
 let worst_tap = 0
 let tap1_mv = 0
 let tap8_mv = 0
 let tap15_mv = 0
+let vcm_error_mv = 0
+let against_vcm = vector(16) * 0
 
 * last four of the seven P1E falls
 foreach edge 4 5 6 7
-  let edge_time = -1
-  meas tran edge_time when v(xdut.p1e)=$&half fall=$edge
   let lead_time = -1
   meas tran lead_time when v(xdut.p1eb)=$&half rise=$edge
+  let edge_time = -1
+  meas tran edge_time when v(xdut.p1eh)=$&supply fall=1 td=$&lead_time
   if edge_time <= lead_time | lead_time <= 0.3e-9 | edge_time - lead_time > 1e-9
-    echo "kickback: no P1E fall $edge with its P1EB rise"
+    echo "kickback: no p1eh fall $edge with its P1EB rise"
     quit 1
   end
   let sample_time = lead_time - 0.3e-9
@@ -76,12 +82,21 @@ foreach edge 4 5 6 7
     meas tran level find v(xdut.tap$k) at=$&sample_time
     let edge_level = -1
     meas tran edge_level find v(xdut.tap$k) at=$&edge_time
-    if level < 0 | edge_level < 0
+    let edge_vcm = -1
+    meas tran edge_vcm find v(vcm) at=$&edge_time
+    if level < 0 | edge_level < 0 | edge_vcm < 0
       echo "kickback: tap $k not read at P1E fall $edge"
       quit 1
     end
     let error = abs(level - rest) * 1000
     let edge_error = abs(edge_level - rest) * 1000
+    let stored_error = abs((edge_level - edge_vcm) - (rest - v(vcm)[0])) * 1000
+    if stored_error > against_vcm[$k]
+      let against_vcm[$k] = stored_error
+    end
+    if stored_error > vcm_error_mv
+      let vcm_error_mv = stored_error
+    end
     if edge_error > edge_error_mv
       let edge_error_mv = edge_error
     end
@@ -101,6 +116,11 @@ foreach edge 4 5 6 7
   end
 end
 
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let shown = against_vcm[$k]
+  echo "tap{$k}_against_vcm_mv = $&shown"
+end
+echo "vcm_error_mv = $&vcm_error_mv"
 echo "tap1_mv = $&tap1_mv"
 echo "tap8_mv = $&tap8_mv"
 echo "tap15_mv = $&tap15_mv"

@@ -25,19 +25,21 @@ xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap
 xbias ibias speed nbiasfast pbias pbiasfast speedb vdd vss bias
 
 * CLOCKS
-xclockgen clk done strobe strobeb p1b p2b p1e p1eb p1s p1sb dclk vdd vss clockgen
+xclockgen clk done strobe strobeb p1b p2b p1e p1eb p1ebd p1s p1sb dclk vdd vss clockgen
 xreplica vcm vcm replicap replicam done strobe strobeb vdd vss latch
 xreplicasr replicap replicam replicaq vdd vss srlatch
 xvinboot p2b vin p2h vdd vss bootstrap cbw=20u cbl=20u k=6
+xclampboost p1eb vcm p1eh vdd vss clampboost
 
 * SLICE
-xslice vin tap vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm vdd vss slice
+xslice vin tap vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm vdd vss slice
 * encoder input and about 100 um of wire
 ctherm therm vss 25f
 
 * TAP SELECT
 * tapindex picks the ladder tap of the simulated slice. Every other tap carries a stand-in for its
-* own slice, the 150 fF sampling capacitor to the VCM that P1E holds, without the switches.
+* own slice, the 150 fF sampling capacitor with the P1E clamp of its top plate and the preamp input
+* as 50 fF, without the P1 and P2 switches.
 * A closed branch is 1 ohm, about the tap's own wire, which keeps the matrix less stiff than 1 mohm
 * (design notes, reference ends without capacitance).
 .param tapindex=8
@@ -71,31 +73,74 @@ rload12 tap12 load12 {tapindex==12 ? 1t : 1}
 rload13 tap13 load13 {tapindex==13 ? 1t : 1}
 rload14 tap14 load14 {tapindex==14 ? 1t : 1}
 rload15 tap15 load15 {tapindex==15 ? 1t : 1}
-xcs1 load1 vcm cap_cmim w=10u l=10u
-xcs2 load2 vcm cap_cmim w=10u l=10u
-xcs3 load3 vcm cap_cmim w=10u l=10u
-xcs4 load4 vcm cap_cmim w=10u l=10u
-xcs5 load5 vcm cap_cmim w=10u l=10u
-xcs6 load6 vcm cap_cmim w=10u l=10u
-xcs7 load7 vcm cap_cmim w=10u l=10u
-xcs8 load8 vcm cap_cmim w=10u l=10u
-xcs9 load9 vcm cap_cmim w=10u l=10u
-xcs10 load10 vcm cap_cmim w=10u l=10u
-xcs11 load11 vcm cap_cmim w=10u l=10u
-xcs12 load12 vcm cap_cmim w=10u l=10u
-xcs13 load13 vcm cap_cmim w=10u l=10u
-xcs14 load14 vcm cap_cmim w=10u l=10u
-xcs15 load15 vcm cap_cmim w=10u l=10u
+
+* STAND-INS OF THE OTHER 14 SLICES
+* the stand-in on the simulated slice's own tap is left floating, so VCM and the P1E lines carry the
+* top-plate clamps of one slice more than the macro does
+xcs1 load1 top1 cap_cmim w=10u l=10u
+cpair1 top1 vss 50f
+xmclampn1 top1 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs2 load2 top2 cap_cmim w=10u l=10u
+cpair2 top2 vss 50f
+xmclampn2 top2 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs3 load3 top3 cap_cmim w=10u l=10u
+cpair3 top3 vss 50f
+xmclampn3 top3 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs4 load4 top4 cap_cmim w=10u l=10u
+cpair4 top4 vss 50f
+xmclampn4 top4 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs5 load5 top5 cap_cmim w=10u l=10u
+cpair5 top5 vss 50f
+xmclampn5 top5 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs6 load6 top6 cap_cmim w=10u l=10u
+cpair6 top6 vss 50f
+xmclampn6 top6 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs7 load7 top7 cap_cmim w=10u l=10u
+cpair7 top7 vss 50f
+xmclampn7 top7 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs8 load8 top8 cap_cmim w=10u l=10u
+cpair8 top8 vss 50f
+xmclampn8 top8 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs9 load9 top9 cap_cmim w=10u l=10u
+cpair9 top9 vss 50f
+xmclampn9 top9 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs10 load10 top10 cap_cmim w=10u l=10u
+cpair10 top10 vss 50f
+xmclampn10 top10 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs11 load11 top11 cap_cmim w=10u l=10u
+cpair11 top11 vss 50f
+xmclampn11 top11 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs12 load12 top12 cap_cmim w=10u l=10u
+cpair12 top12 vss 50f
+xmclampn12 top12 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs13 load13 top13 cap_cmim w=10u l=10u
+cpair13 top13 vss 50f
+xmclampn13 top13 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs14 load14 top14 cap_cmim w=10u l=10u
+cpair14 top14 vss 50f
+xmclampn14 top14 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs15 load15 top15 cap_cmim w=10u l=10u
+cpair15 top15 vss 50f
+xmclampn15 top15 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* the dummy-side clamps and dummy P1 NMOS of the sampler and the latch-side clamps of 14 slices, each
+* kind lumped into one device whose drain and source both sit on VCM, so VCM and the P1E lines take
+* their gate charge
+xmdummyn vcm p1eh vcm vss sg13_lv_nmos w=56u l=0.13u ng=28 as=10.2p ad=9.52p ps=70.2u pd=65.52u
+xmlatchp vcm p1ebd vcm vdd sg13_lv_pmos w=84u l=0.13u ng=28 as=14.28p ad=14.28p ps=102.9u pd=102.9u
+xmlatchn vcm p1eh vcm vss sg13_lv_nmos w=28u l=0.13u ng=28 as=4.76p ad=4.76p ps=65.52u pd=65.52u
 
 * LINE LOADS OF THE OTHER 14 SLICES
-* each clock line gets the wire of the full row (80 fF) and 14/15 of the gate load of 15 slices
+* each clock line gets the wire of the full row (80 fF) and 14/15 of the gate load of 15 slices;
+* the P1E lines carry the stand-ins' clamps, so only their wire is added, and p1eb stays next to the
+* clock generator
 cp1b p1b vss {80f+137.6f*14/15}
 cp2b p2b vss {80f+45.4f*14/15}
 cp2h p2h vss {80f+52.8f*14/15}
-cp1e p1e vss {80f+149.3f*14/15}
-cp1eb p1eb vss {80f+381.8f*14/15}
+cp1ebd p1ebd vss 80f
+cp1eh p1eh vss 80f
 cp1s p1s vss {80f+26.4f*14/15}
-cp1sb p1sb vss {80f+24.2f*14/15}
+cp1sb p1sb vss {80f+64.5f*14/15}
 cstrobe strobe vss {80f+142.0f*14/15}
 cstrobeb strobeb vss {80f+84.8f*14/15}
 cdone done vss 10f

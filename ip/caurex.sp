@@ -4,30 +4,31 @@ xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap
 xbias ibias speed nbiasfast pbias pbiasfast speedb vdd vss bias
 
 * CLOCKS
-xclockgen clk done strobe strobeb p1b p2b p1e p1eb p1s p1sb dclk vdd vss clockgen
+xclockgen clk done strobe strobeb p1b p2b p1e p1eb p1ebd p1s p1sb dclk vdd vss clockgen
 * the replica sits at balance for good, so its done comes however far VIN is from any tap
 xreplica vcm vcm replicap replicam done strobe strobeb vdd vss latch
 xreplicasr replicap replicam replicaq vdd vss srlatch
 * one bootstrap serves all 15 input switches, which share their source at VIN
 * its devices are six times the per-slice cell's, or the gate line lags by 1 ns at the slow corner
 xvinboot p2b vin p2h vdd vss bootstrap cbw=20u cbl=20u k=6
+xclampboost p1eb vcm p1eh vdd vss clampboost
 
 * SLICES
-xslice1 vin tap1 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm1 vdd vss slice
-xslice2 vin tap2 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm2 vdd vss slice
-xslice3 vin tap3 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm3 vdd vss slice
-xslice4 vin tap4 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm4 vdd vss slice
-xslice5 vin tap5 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm5 vdd vss slice
-xslice6 vin tap6 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm6 vdd vss slice
-xslice7 vin tap7 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm7 vdd vss slice
-xslice8 vin tap8 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm8 vdd vss slice
-xslice9 vin tap9 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm9 vdd vss slice
-xslice10 vin tap10 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm10 vdd vss slice
-xslice11 vin tap11 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm11 vdd vss slice
-xslice12 vin tap12 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm12 vdd vss slice
-xslice13 vin tap13 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm13 vdd vss slice
-xslice14 vin tap14 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm14 vdd vss slice
-xslice15 vin tap15 vcm p1b p2h p2b p1e p1eb p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm15 vdd vss slice
+xslice1 vin tap1 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm1 vdd vss slice
+xslice2 vin tap2 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm2 vdd vss slice
+xslice3 vin tap3 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm3 vdd vss slice
+xslice4 vin tap4 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm4 vdd vss slice
+xslice5 vin tap5 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm5 vdd vss slice
+xslice6 vin tap6 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm6 vdd vss slice
+xslice7 vin tap7 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm7 vdd vss slice
+xslice8 vin tap8 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm8 vdd vss slice
+xslice9 vin tap9 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm9 vdd vss slice
+xslice10 vin tap10 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm10 vdd vss slice
+xslice11 vin tap11 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm11 vdd vss slice
+xslice12 vin tap12 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm12 vdd vss slice
+xslice13 vin tap13 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm13 vdd vss slice
+xslice14 vin tap14 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm14 vdd vss slice
+xslice15 vin tap15 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm15 vdd vss slice
 
 * WIRE LOADS
 * estimated for lines that run along 15 slices at a 25 um pitch, about 0.2 fF/um
@@ -38,8 +39,8 @@ cwirestrobe strobe vss 80f
 cwirestrobeb strobeb vss 80f
 cwirep1b p1b vss 80f
 cwirep2b p2b vss 80f
-cwirep1e p1e vss 80f
-cwirep1eb p1eb vss 80f
+cwirep1ebd p1ebd vss 80f
+cwirep1eh p1eh vss 80f
 cwirep1s p1s vss 80f
 cwirep1sb p1sb vss 80f
 cwiredone done vss 10f

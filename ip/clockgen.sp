@@ -23,7 +23,7 @@ x1 a n1 vdd vss cg_inv wn=0.3u wp=0.6u l=0.4u
 x2 n1 y vdd vss cg_inv wn=0.3u wp=0.6u l=0.4u
 .ends cg_slow
 
-.subckt clockgen clk done strobe strobeb p1b p2b p1e p1eb p1s p1sb dclk vdd vss
+.subckt clockgen clk done strobe strobeb p1b p2b p1e p1eb p1ebd p1s p1sb dclk vdd vss
 * INPUT BUFFER
 xckb clk ckb vdd vss cg_inv wn=1u wp=2u
 xck ckb ck vdd vss cg_inv wn=2u wp=4u
@@ -93,20 +93,28 @@ xp2b2 p2bpre p2bmid vdd vss cg_inv wn=2u wp=4u
 xp2b3 p2bmid p2b vdd vss cg_inv wn=6u wp=12u
 
 * P1E
-* p1eb carries 30 PMOS clamps of 6 and 3 um over 15 slices, about 0.5 pF with its wire
+* p1eb drives the clamp boost next to this block, whose line p1eh closes the NMOS clamps of every slice
+* p1ebd carries the 30 latch-side PMOS clamps of 3 um, about 0.3 pF with its wire, and opens them two
+* gates after p1eb
 xpe0 p1eraw p1int pe0 vdd vss cg_nand2 wn=4u wp=4u
-xpe1 pe0 pe1 vdd vss cg_inv wn=6u wp=12u
-xp1eb pe1 p1eb vdd vss cg_inv wn=16u wp=32u
-xp1e p1eb p1e vdd vss cg_inv wn=8u wp=16u
+xpe1 pe0 pe1 vdd vss cg_inv wn=3u wp=6u
+xp1eb pe1 p1eb vdd vss cg_inv wn=8u wp=16u
+xp1e p1eb p1e vdd vss cg_inv wn=2u wp=4u
+xp1ebd p1e p1ebd vdd vss cg_inv wn=6u wp=12u
 
 * P1S
-* a 0.4 ns pulse at the start of P1, timed by two slow stages
+* a 0.7 ns pulse at the start of P1, timed by four slow stages, so that it also covers the latch reset
+* With two stages, a decision far from balance still left 7 mV of its swing on the preamp outputs at the
+* slow corner, and it decayed only with tau_AZ through the rest of P1E (design notes, memory term).
 xps1 p1int ps1 vdd vss cg_slow
 xps2 ps1 ps2 vdd vss cg_slow
-xps3 ps2 ps3 vdd vss cg_inv
-xps0 p1int ps3 ps0 vdd vss cg_nand2 wn=2u wp=2u
-xp1s ps0 p1s vdd vss cg_inv wn=2u wp=4u
-xp1sb p1s p1sb vdd vss cg_inv wn=2u wp=4u
+xps3 ps2 ps3 vdd vss cg_slow
+xps4 ps3 ps4 vdd vss cg_slow
+xps5 ps4 ps5 vdd vss cg_inv
+xps0 p1int ps5 ps0 vdd vss cg_nand2 wn=2u wp=2u
+* p1sb carries 15 equalizer PMOS of 8 um, about 0.3 pF with its wire
+xp1s ps0 p1s vdd vss cg_inv wn=3u wp=6u
+xp1sb p1s p1sb vdd vss cg_inv wn=6u wp=12u
 
 * DCLK
 xdclk1 ckb dclkpre vdd vss cg_inv wn=1u wp=2u

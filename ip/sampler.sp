@@ -1,4 +1,4 @@
-.subckt sampler vin tap p1b p2h p2b p1e p1eb vcm inp inm vdd vss
+.subckt sampler vin tap p1b p2h p2b p1eh vcm inp inm vdd vss
 * CAPACITORS
 * 150 fF keeps kT/C near 0.17 mV, and the dummy on inm matches the load and the injection
 xcs inp bottom cap_cmim w=10u l=10u
@@ -17,16 +17,19 @@ xmp2p bottom p2b vin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 
 * DUMMY SWITCHES
 * the kick of P1 and P2 reaches both preamp inputs alike, so it stays common mode
-xmp1nd bottomdummy tapgate vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The dummy P1 NMOS sits at VCM, where its tap's bootstrap leaves tap 1's switch only 0.65 V of drive
+* at the slow corner. It takes the boosted clamp line instead, so the dummy plate settles as fast as the
+* tap side during autozero. Both P1 gates still close after the clamps open.
+xmp1nd bottomdummy p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1pd bottomdummy p1b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2nd bottomdummy p2h vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2pd bottomdummy p2b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * AUTOZERO CLAMPS (P1E)
-* PMOS-dominant, since 0.70 V leaves a small NMOS overdrive at the slow corner
-* they sit in series with Cs while the tap is sampled, so about 2 kohm at the slow corner is the most they may have
-xmclamppn inp p1e vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmclamppp inp p1eb vcm vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=2.04p ps=7.14u pd=13.4u
-xmclampmn inm p1e vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmclampmp inm p1eb vcm vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=2.04p ps=7.14u pd=13.4u
+* After a sample at VREFP, P1 drops slice 1's top plate about 0.3 V below VCM. With its gate at VDD the
+* NMOS is off near VCM at the slow corner, so the gates sit on p1eh, which the clamp boost lifts to about
+* 1.5 V there. NMOS alone: a PMOS beside it lifted VCM at the release while the NMOS still held the
+* plates, which moved the end taps' thresholds by up to 10 mV (design notes, memory term).
+xmclamppn inp p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmclampmn inm p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends sampler

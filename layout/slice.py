@@ -97,14 +97,14 @@ FLOORPLAN = [
            "xsampler.xboot.xmbottom", "xsampler.xboot.xmfollow", "xsampler.xboot.xmcascode",
            "xsampler.xboot.xmoff", "~xsampler.xmp1nd", "~xsampler.xmp2nd"]),
     ("cap", [("xsampler.xcs", "xsampler.xcsdummy")]),
-    ("p", ["xsampler.xmclamppp", "~xsampler.xmclampmp"]),
     ("n", ["xsampler.xmclamppn", ("xpreamp.xmp", "xpreamp.xmm"), "~xsampler.xmclampmn"]),
     ("n", ["xpreamp.xmtailslow", ["xpreamp.xmtailfast", "xcoupling.xmeqn"]]),
     ("p", ["xpreamp.xmbypassp", "xpreamp.xmbleedpfast", "xpreamp.xmbleedpslow", ["xcoupling.xmeqp"],
            "~xpreamp.xmbleedmslow", "~xpreamp.xmbleedmfast", "~xpreamp.xmbypassm"]),
     ("res", [("xpreamp.xrloadp", "xpreamp.xrloadm"), ("xpreamp.xrslowp", "xpreamp.xrslowm")]),
     ("cap", [("xcoupling.xccp", "xcoupling.xccn")]),
-    ("p", ["xcoupling.xmclamppp", "xlatch.xmprep", "xlatch.xmdonepa", "~xlatch.xmdonepb", "~xlatch.xmpren",
+    ("p", ["xcoupling.xmclamppp", "xlatch.xmprep", "xlatch.xmdonepa", "xlatch.xmdonepb", "~xlatch.xmdonepd",
+           "~xlatch.xmdonepc", "~xlatch.xmpren",
            "~xcoupling.xmclampnp"]),
     ("n", ["xcoupling.xmclamppn", ("xlatch.xminp", "xlatch.xminn"), "~xcoupling.xmclampnn"]),
     ("n", ["xlatch.xmresetp", "xlatch.xmregpn", "xlatch.xmdonena", ["xlatch.xmtail1"], "~xlatch.xmdonenb",
@@ -234,7 +234,7 @@ MIRRORED = PAIRS + [pair for pair in (("xsampler.bottom", "xsampler.bottomdummy"
 QUIET = {net for pair in PAIRS for net in pair}
 PARTNER = {net: pair for pair in PAIRS for net in pair}
 TWIN = {net: pair for pair in MIRRORED for net in pair}
-CLOCKS = {"strobe", "strobeb", "p1e", "p1eb", "p1s", "p1sb", "p1b", "p2b", "p2h", "xsampler.tapgate", "xsampler.xboot.top",
+CLOCKS = {"strobe", "strobeb", "p1e", "p1eb", "p1eh", "p1ebd", "p1s", "p1sb", "p1b", "p2b", "p2h", "xsampler.tapgate", "xsampler.xboot.top",
           "xsampler.xboot.bot", "xsampler.xboot.phi", "xsampler.xboot.mid", "xlatch.tail1", "xlatch.tail2"}
 
 

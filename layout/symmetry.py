@@ -8,7 +8,7 @@ PAIRS = [("inp", "inm"), ("xpreamp_midp", "xpreamp_midm"), ("outp", "outn"), ("l
          ("xlatch_dip", "xlatch_din"), ("decidep", "decidem")]
 MIRRORS = [("xsampler_bottom", "xsampler_bottomdummy"), ("xsr_qbar", "xsr_qint"), ("xsr_n1", "xsr_n2")]  # compared, not judged
 ALIASES = {"xlatch_outp": "decidep", "xlatch_outn": "decidem"}
-CLOCKS = {"strobe", "strobeb", "p1e", "p1eb", "p1s", "p1sb", "p1b", "p2b", "p2h", "xsampler_tapgate",
+CLOCKS = {"strobe", "strobeb", "p1e", "p1eb", "p1eh", "p1ebd", "p1s", "p1sb", "p1b", "p2b", "p2h", "xsampler_tapgate",
           "xlatch_tail1", "xlatch_tail2"}  # the latch tails swing with the strobe
 BOOTSTRAP = "xsampler_xboot_"
 RESISTORS = ("rppd", "rsil", "rhigh")
