@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from caurex import model  # noqa: E402
 from caurex.bench import CLOCK_MHZ, FAILURES, fail, parameter_set, print_characterisation  # noqa: E402
-from caurex.characterise import CharacteriseError, Corner, characterise, run_deck  # noqa: E402
+from caurex.characterise import CharacteriseError, Corner, characterise, start_deck  # noqa: E402
 from caurex.converter import conversions, sndr_db  # noqa: E402
 from caurex.record import read_wrdata  # noqa: E402
 
@@ -41,14 +41,22 @@ def main() -> int:
         if corner.fclk_mhz != CLOCK_MHZ[corner.speed]:
             raise CharacteriseError(f"the agreement is taken at {CLOCK_MHZ[corner.speed]:g} MHz, not {corner.fclk_mhz}")
 
-        # TRANSISTOR CONVERTER
-        run_deck(corner.folder, "converter", converter_deck(corner))
-        record = read_wrdata(corner.folder / "converter.dat")
+        # TRANSISTOR CONVERTER AND CHARACTERISATION
+        # The converter deck runs on its own thread beside the characterisation, and is stopped when
+        # the characterisation fails, so that a failed bench does not hold a core for 20 minutes.
+        folder = corner.folder / "converter"
+        converter = start_deck(folder, "converter", converter_deck(corner))
+        try:
+            result = characterise(corner)
+        except BaseException:
+            converter.stop()
+            raise
+        converter.finish()
+        record = read_wrdata(folder / "converter.dat")
         transistor = conversions(record, count=128)
         transistor_sndr = sndr_db(transistor.codes)
 
         # MODEL ON THE SAME INPUT SAMPLES
-        result = characterise(corner)
         binary = model.build(corner.folder)
         codes = model.run(binary, corner.folder, [parameter_set(result)], transistor.vin, corner.fclk_mhz, "sine")[0]
         model_sndr = sndr_db(codes)

@@ -38,7 +38,8 @@ xenc therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15 dclk rst_n code3 code2 code1 code0 vdd vss encoder_cosim
 
 * the whole macro finds its operating point only with a weak shunt on every node
-.option rshunt=1e9 reltol=1e-3
+* KLU stays in this deck, since signoff's options reach every deck and ngspice refuses .noise with KLU
+.option rshunt=1e9 reltol=1e-3 klu
 .tran 50p {tstop} {tstart} 200p
 
 .control

@@ -18,7 +18,9 @@ def main() -> int:
         corner = Corner.from_environment()
 
         # TRANSISTOR CHARACTERISATION
-        result = characterise(corner)
+        # A clocked ramp's previous sample is within an LSB of the present one, so the searches after
+        # a sample at a rail are left out and the model's memory term is held at zero.
+        result = characterise(corner, memory=False)
 
         # MODEL RAMP
         binary = model.build(corner.folder)

@@ -23,11 +23,15 @@ vvin vinsource 0 0.6
 save v(therm) v(tap) v(vdd)
 
 * BISECTION
-* 9 steps over 160 mV leave a 0.3 mV bracket, and the span holds a slice 4 sigma off at 12 mV sigma
-let low = idealtap - 0.08
-let high = idealtap + 0.08
+* 6 steps over 20 mV leave a 0.3 mV bracket. With the schematic's largest sigma, 1.2 mV, and a mean
+* within 4 mV of the tap, the span holds a slice 5 sigma off. A search that ends without both a 1 and
+* a 0 fails the run rather than report an edge of the span.
+let low = idealtap - 0.01
+let high = idealtap + 0.01
+let ones = 0
+let zeros = 0
 let step = 0
-while step lt 9
+while step lt 6
   let vin = (low + high) / 2
   alter vvin dc = $&vin
   let tend = 0
@@ -45,11 +49,17 @@ while step lt 9
   echo "bisect $&vin $&decision"
   if decision
     let high = vin
+    let ones = ones + 1
   else
     let low = vin
+    let zeros = zeros + 1
   end
   destroy all
   let step = step + 1
+end
+if ones eq 0 or zeros eq 0
+  echo "threshold: no threshold within 10 mV of the ideal tap"
+  quit 1
 end
 .endc
 .end

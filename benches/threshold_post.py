@@ -20,7 +20,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Slice threshold from the bisection log of the slice bench")
     parser.add_argument("--tap-index", type=int, required=True, help="slice index k, ideal tap 0.35 V + k LSB")
     parser.add_argument("--tap-volts", type=float, help="simulated tap voltage, else the log's tap_volts line")
-    parser.add_argument("--min-steps", type=int, default=8)
+    parser.add_argument("--min-steps", type=int, default=6)
     parser.add_argument("--file", default="run.log")
     args = parser.parse_args(argv)
 

@@ -23,11 +23,15 @@ def parameter_set(result: Characterisation, seed: int = 1) -> ParameterSet:
 
 def print_characterisation(result: Characterisation) -> None:
     """The transistor figures that set the model, for the log and the datasheet."""
+    memory = result.memory_characterised
     for index, figures in sorted(result.slices.items()):
         print(f"offset_mv_tap{index} = {figures.offset * 1e3:.3f}")
-        print(f"memory_low_mv_tap{index} = {figures.memory_low * 1e3:.3f}")
-        print(f"memory_high_mv_tap{index} = {figures.memory_high * 1e3:.3f}")
+        if memory:
+            print(f"memory_low_mv_tap{index} = {figures.memory_low * 1e3:.3f}")
+            print(f"memory_high_mv_tap{index} = {figures.memory_high * 1e3:.3f}")
         print(f"decision_ns_tap{index} = {figures.decision_1mv * 1e9:.3f}")
+    if not memory:
+        print("memory term not characterised in this bench, and held at zero in the model")
     print(f"tap1_shift_mv = {(result.ladder[1] - (VIN_LOW + LSB)) * 1e3:.3f}")
     print(f"tap15_shift_mv = {(result.ladder[15] - (VIN_HIGH - LSB)) * 1e3:.3f}")
     print(f"tau_ps = {result.tau * 1e12:.2f}")

@@ -104,23 +104,46 @@ def compose(title: str, header: Path, netlist: Path, body: str, *, fixture: bool
     return "\n".join(lines) + "\n" + body
 
 
-def run_deck(folder: Path, name: str, deck: str) -> list[str]:
-    """Run one deck with ngspice in folder, one thread, and return its log lines."""
+@dataclass
+class DeckRun:
+    """One ngspice run on one thread, started in the deck's folder and judged by its exit and log."""
+
+    process: subprocess.Popen
+    path: Path
+    log: Path
+
+    def finish(self) -> list[str]:
+        """Wait for the run and return its log lines."""
+        returncode = self.process.wait()
+        lines = self.log.read_text(errors="replace").splitlines()
+        if returncode != 0:
+            tail = " | ".join(lines[-3:])
+            raise CharacteriseError(f"{self.path}: ngspice exited with {returncode} ({tail})")
+        for line in lines:
+            if re.match(r"^\s*Error\b", line) or "simulation(s) aborted" in line:
+                raise CharacteriseError(f"{self.log}: {line.strip()}")
+        return lines
+
+    def stop(self) -> None:
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+
+
+def start_deck(folder: Path, name: str, deck: str) -> DeckRun:
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(deck)
     with log.open("w") as out:
-        result = subprocess.run(["ngspice", "-b", str(path.resolve())], cwd=path.parent, stdout=out,
-                                stderr=subprocess.STDOUT)
-    lines = log.read_text(errors="replace").splitlines()
-    if result.returncode != 0:
-        tail = " | ".join(lines[-3:])
-        raise CharacteriseError(f"{path}: ngspice exited with {result.returncode} ({tail})")
-    for line in lines:
-        if re.match(r"^\s*Error\b", line) or "simulation(s) aborted" in line:
-            raise CharacteriseError(f"{log}: {line.strip()}")
-    return lines
+        process = subprocess.Popen(["ngspice", "-b", str(path.resolve())], cwd=path.parent, stdout=out,
+                                   stderr=subprocess.STDOUT)
+    return DeckRun(process, path, log)
+
+
+def run_deck(folder: Path, name: str, deck: str) -> list[str]:
+    """Run one deck with ngspice in folder, one thread, and return its log lines."""
+    return start_deck(folder, name, deck).finish()
 
 
 def _numbers(line: str, count: int, source: str) -> list[float]:
@@ -172,8 +195,8 @@ class SliceFigures:
     tap_index: int
     tap: float  # V, tap seen by the slice
     steady: float  # V, threshold with VIN held
-    after_low: float  # V, threshold after a sample at VREFN
-    after_high: float  # V, threshold after a sample at VREFP
+    after_low: float | None  # V, threshold after a sample at VREFN, None when not searched
+    after_high: float | None  # V, threshold after a sample at VREFP, None when not searched
     decision_1mv: float  # s
     decision_10mv: float  # s
 
@@ -182,11 +205,19 @@ class SliceFigures:
         return self.steady - self.tap
 
     @property
+    def memory_characterised(self) -> bool:
+        return self.after_low is not None and self.after_high is not None
+
+    @property
     def memory_low(self) -> float:
+        if self.after_low is None:
+            raise CharacteriseError(f"memory term of tap {self.tap_index} was not characterised")
         return self.after_low - self.steady
 
     @property
     def memory_high(self) -> float:
+        if self.after_high is None:
+            raise CharacteriseError(f"memory term of tap {self.tap_index} was not characterised")
         return self.after_high - self.steady
 
     @property
@@ -203,7 +234,8 @@ def bracket(steps, source: str) -> float:
         raise CharacteriseError(f"{source}: {problem}") from None
 
 
-def parse_slice(lines, tap_index: int, source: str = "<log>", searches: int = 3, min_steps: int = 6) -> SliceFigures:
+def parse_slice(lines, tap_index: int, source: str = "<log>", searches: int = 3, decisions: bool = True,
+                min_steps: int = 6) -> SliceFigures:
     taps = [values[0] for values in tagged([line.replace("=", " ") for line in lines], "tap_volts", 1, source)]
     if len(taps) != 1:
         raise CharacteriseError(f"{source}: {len(taps)} tap_volts lines, 1 expected")
@@ -217,35 +249,42 @@ def parse_slice(lines, tap_index: int, source: str = "<log>", searches: int = 3,
             raise CharacteriseError(f"{source}: search {search} has {len(found)} steps, {min_steps} expected")
     thresholds = [bracket(steps[search], f"{source} search {search}") for search in range(searches)]
     if searches == 1:
-        thresholds += [thresholds[0], thresholds[0]]
+        thresholds += [None, None]
+
     delays = {}
     for overdrive, delay in tagged(lines, "decision", 2, source):
-        delays[round(overdrive * 1e3)] = delay
-    if searches == 3 and sorted(delays) != [1, 10]:
-        raise CharacteriseError(f"{source}: decision times at 1 and 10 mV expected, found {sorted(delays)}")
+        delays.setdefault(round(overdrive * 1e3), []).append(delay)
+    found = sorted(overdrive for overdrive, times in delays.items() for _ in times)
+    if decisions and found != [1, 10]:
+        raise CharacteriseError(f"{source}: decision times at 1 and 10 mV expected once each, found {found}")
+    if not decisions and found:
+        raise CharacteriseError(f"{source}: decision times at {found} mV found where none were run")
     return SliceFigures(
         tap_index=tap_index,
         tap=taps[0],
         steady=thresholds[0],
         after_low=thresholds[1],
         after_high=thresholds[2],
-        decision_1mv=delays.get(1, math.nan),
-        decision_10mv=delays.get(10, math.nan),
+        decision_1mv=delays[1][0] if decisions else math.nan,
+        decision_10mv=delays[10][0] if decisions else math.nan,
     )
 
 
-def characterise_slice(corner: Corner, tap_index: int, tap_guess: float) -> SliceFigures:
+def characterise_slice(corner: Corner, tap_index: int, tap_guess: float, memory: bool = True) -> SliceFigures:
     name = f"slice{tap_index}"
+    searches = 3 if memory else 1
+    title = "thresholds, memory and decision time" if memory else "steady threshold and decision time"
     deck = compose(
-        f"Caurex slice at tap {tap_index}: thresholds, memory and decision time",
+        f"Caurex slice at tap {tap_index}: {title}",
         corner.header,
         corner.netlist,
         (DECKS / "slice.sp").read_text(),
         fixture=True,
         params=[("param", "tapindex", tap_index), ("csparam", "tapguess", f"{tap_guess:.6f}"),
-                ("csparam", "searches", 3)],
+                ("csparam", "searches", searches), ("csparam", "decisions", 1)],
     )
-    return parse_slice(run_deck(corner.folder, name, deck), tap_index, str(corner.folder / f"{name}.log"))
+    lines = run_deck(corner.folder, name, deck)
+    return parse_slice(lines, tap_index, str(corner.folder / f"{name}.log"), searches=searches)
 
 
 def seeded_header(corner: Corner, seed: int) -> Path:
@@ -266,10 +305,10 @@ def threshold_sample(corner: Corner, header: Path, seed: int, tap_index: int, ta
         (DECKS / "slice.sp").read_text(),
         fixture=True,
         params=[("param", "tapindex", tap_index), ("csparam", "tapguess", f"{tap_guess:.6f}"),
-                ("csparam", "searches", 1)],
+                ("csparam", "searches", 1), ("csparam", "decisions", 0)],
     )
     lines = run_deck(folder, "threshold", deck)
-    return parse_slice(lines, tap_index, str(folder / "threshold.log"), searches=1, min_steps=6)
+    return parse_slice(lines, tap_index, str(folder / "threshold.log"), searches=1, decisions=False)
 
 
 # NOISE
@@ -326,11 +365,25 @@ class Characterisation:
         known = sorted(values)
         return np.interp(np.arange(1, 16), known, [values[index] for index in known])
 
+    @property
+    def memory_characterised(self) -> bool:
+        searched = {s.memory_characterised for s in self.slices.values()}
+        if len(searched) != 1:
+            raise CharacteriseError("the memory term was searched at some characterised taps only")
+        return searched.pop()
+
     def slice_table(self) -> list[tuple[int, float, float, float, float, float]]:
-        """(k, tap, offset, noise, memory_low, memory_high) for the model, taps 1..15."""
+        """(k, tap, offset, noise, memory_low, memory_high) for the model, taps 1..15.
+
+        Without the rail searches the memory term is held at zero. That suits a clocked ramp only,
+        whose previous sample is within an LSB of the present one.
+        """
         offsets = self.interpolate({k: s.offset for k, s in self.slices.items()})
-        lows = self.interpolate({k: s.memory_low for k, s in self.slices.items()})
-        highs = self.interpolate({k: s.memory_high for k, s in self.slices.items()})
+        if self.memory_characterised:
+            lows = self.interpolate({k: s.memory_low for k, s in self.slices.items()})
+            highs = self.interpolate({k: s.memory_high for k, s in self.slices.items()})
+        else:
+            lows = highs = np.zeros(15)
         noise_v = self.noise.input_v if self.noise else 0.0
         return [
             (k, float(self.ladder[k]), float(offsets[k - 1]), noise_v, float(lows[k - 1]), float(highs[k - 1]))
@@ -346,9 +399,10 @@ class Characterisation:
         return max(s.tau for s in self.slices.values())
 
 
-def characterise(corner: Corner, taps=CHARACTERISED_TAPS) -> Characterisation:
+def characterise(corner: Corner, taps=CHARACTERISED_TAPS, memory: bool = True) -> Characterisation:
+    """The model's transistor figures. With memory = False the searches after a sample at a rail are left out."""
     result = Characterisation(ladder=ladder_taps(corner))
     for index in taps:
-        result.slices[index] = characterise_slice(corner, index, float(result.ladder[index]))
+        result.slices[index] = characterise_slice(corner, index, float(result.ladder[index]), memory)
     result.noise = noise(corner)
     return result

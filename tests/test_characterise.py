@@ -131,3 +131,58 @@ def test_interpolation_between_taps():
     assert table[4][2] == pytest.approx(1e-3 - 2e-3 * 4 / 7)
     assert table[11][2] == pytest.approx(-1e-3 + 4e-3 * 4 / 7)
     assert table[5][1] == pytest.approx(ladder[6])
+
+
+# STEADY SEARCH WITH DECISION RUNS
+
+def without_rail_searches(lines):
+    return [line for line in lines if not line.startswith(("bisect 1 ", "bisect 2 "))]
+
+
+def test_slice_without_rail_searches(cases):
+    lines = without_rail_searches(lines_of(cases, "model/slice_characterise.txt"))
+    figures = parse_slice(lines, 8, searches=1)
+    full = parse_slice(lines_of(cases, "model/slice_characterise.txt"), 8)
+    assert figures.offset == full.offset
+    assert (figures.decision_1mv, figures.tau) == (full.decision_1mv, full.tau)
+    assert not figures.memory_characterised and full.memory_characterised
+    with pytest.raises(CharacteriseError, match="not characterised"):
+        figures.memory_low
+
+
+@pytest.mark.parametrize("change", ["no_decision", "repeated_decision", "rail_search"])
+def test_slice_without_rail_searches_bad_logs_fail(cases, change):
+    lines = without_rail_searches(lines_of(cases, "model/slice_characterise.txt"))
+    if change == "no_decision":
+        lines = [line for line in lines if not line.startswith("decision 0.001")]
+    elif change == "repeated_decision":
+        lines.append("decision 0.01 5.0E-10")
+    else:
+        lines.append("bisect 2 0.59703125 1")
+    with pytest.raises(CharacteriseError):
+        parse_slice(lines, 8, searches=1)
+
+
+def test_mismatch_draw_log(cases):
+    lines = [line for line in without_rail_searches(lines_of(cases, "model/slice_characterise.txt"))
+             if not line.startswith("decision")]
+    figures = parse_slice(lines, 8, searches=1, decisions=False)
+    assert figures.offset == pytest.approx(-2.03125e-3)
+    assert math.isnan(figures.decision_1mv)
+    with pytest.raises(CharacteriseError, match="none were run"):
+        parse_slice(lines + ["decision 0.001 7.0E-10"], 8, searches=1, decisions=False)
+
+
+def test_table_without_memory_holds_it_at_zero():
+    ladder = 0.35 + 0.03125 * np.arange(17)
+    result = Characterisation(ladder=ladder)
+    for index in (1, 8, 15):
+        result.slices[index] = SliceFigures(index, ladder[index], ladder[index] + 1e-3, None, None, 7e-10, 5e-10)
+    assert not result.memory_characterised
+    table = result.slice_table()
+    assert all(row[4] == 0.0 and row[5] == 0.0 for row in table)
+    assert all(row[2] == pytest.approx(1e-3) for row in table)
+
+    result.slices[8] = SliceFigures(8, ladder[8], ladder[8], ladder[8] + 1e-3, ladder[8], 7e-10, 5e-10)
+    with pytest.raises(CharacteriseError, match="some characterised taps only"):
+        result.slice_table()

@@ -1,11 +1,13 @@
 import importlib.util
 import os
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from caurex.characterise import CharacteriseError, Corner
+from caurex.bench import print_characterisation
+from caurex.characterise import Characterisation, CharacteriseError, Corner, SliceFigures, start_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -80,3 +82,115 @@ def test_corner_from_environment(tmp_path):
         Corner.from_environment({**environ, "SIGNOFF_SPEED": "2"})
     with pytest.raises(CharacteriseError):
         Corner.from_environment({**environ, "SIGNOFF_NETLIST": str(tmp_path / "none.spice")})
+
+
+# PRINTED CHARACTERISATION
+
+def characterisation(memory):
+    result = Characterisation(ladder=LADDER)
+    for index in (1, 8, 15):
+        after = LADDER[index] + 1e-3 if memory else None
+        result.slices[index] = SliceFigures(index, LADDER[index], LADDER[index], after, after, 7e-10, 5e-10)
+    return result
+
+
+def test_printed_memory_term(capsys):
+    print_characterisation(characterisation(memory=True))
+    printed = capsys.readouterr().out
+    assert "memory_high_mv_tap15 = 1.000" in printed and "not characterised" not in printed
+
+    print_characterisation(characterisation(memory=False))
+    printed = capsys.readouterr().out
+    assert "memory_" not in printed and "memory term not characterised" in printed
+    assert "decision_ns_tap8 = 0.700" in printed
+
+
+# AGREEMENT RUNS
+
+class FakeConverter:
+    def __init__(self, problem=None):
+        self.problem = problem
+        self.stopped = False
+
+    def finish(self):
+        if self.problem:
+            raise CharacteriseError(self.problem)
+        return []
+
+    def stop(self):
+        self.stopped = True
+
+
+@pytest.fixture
+def agreement_corner(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("")
+    environ = {
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_SPEED": "1",
+        "SIGNOFF_FCLK_MHZ": "160",
+    }
+    for name, value in environ.items():
+        monkeypatch.setenv(name, value)
+    return tmp_path
+
+
+def test_agreement_characterisation_failure_stops_the_converter(agreement_corner, monkeypatch, capsys):
+    agreement = bench("agreement")
+    converter = FakeConverter()
+    monkeypatch.setattr(agreement, "start_deck", lambda *arguments: converter)
+
+    def broken(corner, **options):
+        raise CharacteriseError("slice8.log: search 0 found no threshold")
+
+    monkeypatch.setattr(agreement, "characterise", broken)
+    assert agreement.main() == 1
+    assert converter.stopped
+    assert "search 0 found no threshold" in capsys.readouterr().err
+
+
+def test_agreement_converter_failure_fails_the_bench(agreement_corner, monkeypatch, capsys):
+    agreement = bench("agreement")
+    started = []
+
+    def start(folder, name, deck):
+        started.append(folder)
+        return FakeConverter("converter.sp: ngspice exited with 1 (timestep too small)")
+
+    monkeypatch.setattr(agreement, "start_deck", start)
+    monkeypatch.setattr(agreement, "characterise", lambda corner, **options: characterisation(memory=True))
+    assert agreement.main() == 1
+    assert started == [agreement_corner / "converter"]
+    assert "timestep too small" in capsys.readouterr().err
+
+
+# NGSPICE RUNS
+
+DIVIDER = """divider
+v1 in 0 1
+r1 in out 1k
+r2 out 0 1k
+.control
+op
+echo "out = $&v(out)"
+{end}
+.endc
+.end
+"""
+
+
+def test_deck_run_reads_its_log(tmp_path):
+    lines = start_deck(tmp_path / "run", "divider", DIVIDER.format(end="")).finish()
+    assert "out = 0.5" in lines
+    with pytest.raises(CharacteriseError, match="exited with 1"):
+        start_deck(tmp_path / "run", "failing", DIVIDER.format(end="quit 1")).finish()
+
+
+def test_deck_run_stops(tmp_path):
+    deck = "long transient\nv1 in 0 sin(0 1 1g)\nr1 in out 1k\nc1 out 0 1p\n.tran 1p 1m\n.end\n"
+    run = start_deck(tmp_path, "long", deck)
+    time.sleep(1)
+    started = time.monotonic()
+    run.stop()
+    assert time.monotonic() - started < 10
+    assert run.process.returncode != 0

@@ -146,7 +146,7 @@ def test_threshold_post_without_signoff_dir(run_post):
 @pytest.mark.parametrize(
     "case, message",
     [
-        ("bisect_short.txt", "4 step(s), 8 expected"),
+        ("bisect_short.txt", "4 step(s), 6 expected"),
         ("bisect_garbled.txt", "bad bisect line 'bisect 0.5 high'"),
         ("bisect_inconsistent.txt", "inconsistent"),
         ("bisect_unbracketed.txt", "no bracket"),

@@ -1,7 +1,8 @@
 * SLICE CHARACTERISATION AT ONE TAP
 * The command bench puts the title, the corner header, the cell netlists, the slice fixture,
-* .param tapindex, .csparam tapguess (the tap from the ladder's operating point) and .csparam searches
-* ahead of these lines. With searches = 1 only the steady threshold is found.
+* .param tapindex, .csparam tapguess (the tap from the ladder's operating point), .csparam searches
+* and .csparam decisions ahead of these lines. With searches = 1 only the steady threshold is found,
+* and with decisions = 0 the decision-time runs are left out.
 
 * INPUT
 * vrail holds VIN at a rail through the second rising CLK edge and lets go at the falling edge after it
@@ -21,12 +22,14 @@ save v(therm) v(strobe) v(tap)
 * THRESHOLD SEARCHES
 * THERM is read 2 ns after the third rising CLK edge, the decision that follows the sample at
 * the second. Search 0 holds VIN steady; searches 1 and 2 put the second sample at VREFN and VREFP.
-* A steady search alone (mismatch draws) reads the second edge's decision, as the threshold bench does.
+* A steady search without decision runs (mismatch draws) reads the second edge's decision, as the
+* threshold bench does. A characterisation without the rail searches still reads the third, so its
+* offsets are those of the full characterisation.
 * The steady search spans 20 mV about the tap in 6 steps, the others 24 mV about the steady
 * threshold in 7 steps, which leaves brackets of 0.3 and 0.2 mV. At the slow corner a sample at
 * VREFP moves the threshold of slice 1 by about 6 mV.
 let tread = 2.5 * clockperiod + 2e-9
-if searches lt 3
+if searches lt 3 and decisions eq 0
   let tread = 1.5 * clockperiod + 2e-9
 end
 let tdelay = 2 * clockperiod
@@ -98,7 +101,7 @@ let width = clockperiod - 50e-12
 let repeat = 2 * clockperiod
 let tstop = 3.5 * clockperiod + 2e-9
 let run = 0
-if searches lt 3
+if decisions eq 0
   let run = 2
 end
 while run lt 2

@@ -28,9 +28,9 @@ SHORT_CONVERSIONS = 100
 TAP_INDEX = 5
 TAP_VOLTS = 0.50680  # ladder tap under mismatch, ideal 0.50625
 TRUE_THRESHOLD = 0.50745  # 1.2 mV above the ideal tap
-BISECT_LOW = 0.45
-BISECT_HIGH = 0.55
-BISECT_STEPS = 12
+BISECT_LOW = 0.49625  # 10 mV either side of the ideal tap, as the bench searches
+BISECT_HIGH = 0.51625
+BISECT_STEPS = 6
 
 # LINEARITY RAMP
 HITS_PER_LSB = 40
@@ -162,7 +162,7 @@ def write_bisect_cases(folder):
     (folder / "bisect_short.txt").write_text(log_text(good[:4]))
 
     garbled = list(good)
-    garbled[6] = "bisect 0.5 high"
+    garbled[3] = "bisect 0.5 high"
     (folder / "bisect_garbled.txt").write_text(log_text(garbled))
 
     # A decision 1 below a decision 0, as from a slice that did not settle.
