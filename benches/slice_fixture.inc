@@ -123,10 +123,9 @@ xcs15 load15 top15 cap_cmim w=10u l=10u
 cpair15 top15 vss 50f
 xmclampn15 top15 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* the dummy-side clamps and dummy P1 NMOS of the sampler and the latch-side clamps of 14 slices, each
-* kind lumped into one device whose drain and source both sit on VCM, so VCM and the P1E lines take
-* their gate charge
-xmdummyn vcm p1eh vcm vss sg13_lv_nmos w=56u l=0.13u ng=28 as=10.2p ad=9.52p ps=70.2u pd=65.52u
+* the dummy-side clamps of the sampler and the latch-side clamps of 14 slices, each kind lumped into one
+* device whose drain and source both sit on VCM, so VCM and the P1E lines take their gate charge
+xmdummyn vcm p1eh vcm vss sg13_lv_nmos w=28u l=0.13u ng=14 as=5.44p ad=4.76p ps=37.44u pd=32.76u
 xmlatchp vcm p1ebd vcm vdd sg13_lv_pmos w=84u l=0.13u ng=28 as=14.28p ad=14.28p ps=102.9u pd=102.9u
 xmlatchn vcm p1eh vcm vss sg13_lv_nmos w=28u l=0.13u ng=28 as=4.76p ad=4.76p ps=65.52u pd=65.52u
 

@@ -7,7 +7,7 @@ xrcopy vcm copy vss rppd w=2u l=4u b=0
 xccopy copy vss cap_cmim w=40u l=40u
 
 * BOOST
-* one line to the NMOS clamps and dummy P1 switches of 15 slices, 120 um of gate with its wire; 2.4 pF
+* one line to the NMOS clamps of 15 slices, 90 um of gate with its wire; 2.4 pF
 * keeps the line near 1.5 V at the slow corner, which leaves the clamps 0.8 V of gate drive at VCM
 xboot p1eb copy p1eh vdd vss bootstrap cbw=40u cbl=40u k=10
 .ends clampboost

@@ -17,10 +17,7 @@ xmp2p bottom p2b vin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 
 * DUMMY SWITCHES
 * the kick of P1 and P2 reaches both preamp inputs alike, so it stays common mode
-* The dummy P1 NMOS sits at VCM, where its tap's bootstrap leaves tap 1's switch only 0.65 V of drive
-* at the slow corner. It takes the boosted clamp line instead, so the dummy plate settles as fast as the
-* tap side during autozero. Both P1 gates still close after the clamps open.
-xmp1nd bottomdummy p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1nd bottomdummy tapgate vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp1pd bottomdummy p1b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2nd bottomdummy p2h vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2pd bottomdummy p2b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
