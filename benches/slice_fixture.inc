@@ -123,6 +123,10 @@ xcs15 load15 top15 cap_cmim w=10u l=10u
 cpair15 top15 vss 50f
 xmclampn15 top15 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* the stand-ins' top plates float at DC, so they start at VCM like the slice's own
+.ic v(top1)=0.7 v(top2)=0.7 v(top3)=0.7 v(top4)=0.7 v(top5)=0.7 v(top6)=0.7 v(top7)=0.7 v(top8)=0.7
++ v(top9)=0.7 v(top10)=0.7 v(top11)=0.7 v(top12)=0.7 v(top13)=0.7 v(top14)=0.7 v(top15)=0.7
+
 * the dummy-side clamps of the sampler and the latch-side clamps of 14 slices, each kind lumped into one
 * device whose drain and source both sit on VCM, so VCM and the P1E lines take their gate charge
 xmdummyn vcm p1eh vcm vss sg13_lv_nmos w=28u l=0.13u ng=14 as=5.44p ad=4.76p ps=37.44u pd=32.76u
