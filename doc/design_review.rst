@@ -9,6 +9,9 @@ Findings 1 to 9 come from the first review of the plan. Cases 10 to 12 come
 from a second reading of the plan and the specification, and were checked
 against the first-cut circuit. Cases 13 to 18 come from the review of the
 revised slice budget, case 13 from the slice waveform of the first cut.
+Case 19 comes from the extracted slice of the first layout, and cases 20 to 24
+from a review of the revised plan's layout, clamp, power and simulation
+budget sections.
 
 Status is one of: *met* (the covering run passes), *open* (the run exists and
 misses, or has not been run yet, and the row is on the pending list), *not
@@ -34,12 +37,12 @@ the design met its row without it).
      - serious
      - P1S shorts the preamp outputs at the start of P1, and P1E runs
        until t_d after the falling CLK edge.
-     - memory bench of the error budget; the linearity, yield and
-       agreement benches measure the threshold after a sample at each
-       rail at taps 1, 8 and 15 and the model carries it; sndr and
-       function at every corner. Slice 1 after a sample at VREFP moves
-       by -5.7 mV at slow (design notes, own pending row)
-     - open
+     - memory bench of make budget at taps 1, 8 and 15, both speeds and
+       every corner (design notes, memory term); the agreement bench
+       measures the threshold after a sample at each rail at taps 1, 8
+       and 15 and the model carries it; sndr and function at every
+       corner
+     - met
    * - 2
      - Switches dead at mid-scale at the slow corner. A plain
        transmission gate reaches 12.9 kohm at 0.55 V at ss, 1.08 V, -20
@@ -187,8 +190,9 @@ the design met its row without it).
      - At slow the 1/1 um P1S equalizer conducts only through its NMOS,
        so a sample at a rail moves the next threshold by about 3 mV.
      - serious
-     - Equalizer of 2 um NMOS and 3 um PMOS, which at the preamp's
-       output level of about 0.75 V at slow conducts through its PMOS.
+     - Equalizer of 2 um NMOS and 8 um PMOS, which at the preamp's
+       output level of about 0.75 V at slow conducts through its PMOS,
+       and a P1S of three slow stages (0.6 ns).
      - memory bench of make budget (threshold after a sample at each
        rail)
      - met
@@ -201,3 +205,76 @@ the design met its row without it).
        not built.
      - none
      - not needed
+   * - 19
+     - The slice drawn from the netlist through channel tracks carries 15
+       to 45 fF on the comparator's inner nets and p/n differences of 1 to
+       2 fF. Extracted, tap 8 sits +6.4, +17.6 and +8.3 mV from its tap at
+       typical, slow and fast, and 30 samples give 3.18 mV at slow. The
+       done NOR, whose stacked PMOS loads dip and din unequally, hides
+       about 0.9 mV of it.
+     - serious
+     - The done gate is two PMOS stacks in parallel with their gate order
+       swapped (schematic, this landing). The comparator core is to be
+       redrawn as a mirrored half-cell with cross-quad pairs and short
+       latch and SR wiring.
+     - layout/symmetry.py on the extraction; threshold_sigma and
+       decision_time on the extracted slice at every corner and both
+       speeds; the slice's decisions row
+     - open
+   * - 20
+     - Symmetry targets in fF ignore how far the third net swings while
+       the pair floats. 0.5 fF on the preamp inputs against p2h is about
+       5 mV at VIN.
+     - serious
+     - symmetry.py is to report each p/n difference as mV at VIN, summed
+       within 1 mV, with switching lines kept away from the pairs.
+     - symmetry.py's sum; the extracted threshold within 1 mV of the
+       schematic's at typical and slow
+     - not built
+   * - 21
+     - 20 fF of wire on each preamp output lengthens the tracking and
+       autozero time constants at slow and moves the effective sampling
+       delay by about -0.25 ns.
+     - serious
+     - At most 5 fF of wire on each preamp output, Cc and the equalizer
+       at the pair's drains, the strobe delay chosen again on extracted
+       slices if the sampling delay moves.
+     - function and sndr at every corner with extracted slices; the
+       sampling delay in the datasheet
+     - not built
+   * - 22
+     - A fix of the P1E clamps adds charge onto VCM at the edge where Cs
+       stores the tap against VCM, and the slice fixture loaded VCM with
+       one slice's clamps, so only the converter saw it.
+     - serious
+     - Sampler clamps are NMOS alone, on a line boosted from their own
+       copy of VCM (clamp boost). The latch-side PMOS clamps open two
+       gates later, when no top plate samples VCM. The fixture's
+       stand-ins carry the clamps, and a trial with PMOS clamps beside
+       the boosted NMOS showed the end taps' thresholds 8 to 11 mV off
+       through a 21 mV lift of VCM, which this form removes.
+     - kickback bench (each tap against VCM at the sampling edge); the
+       memory bench at taps 1, 8 and 15; function and sndr
+     - met
+   * - 23
+     - Power at 40 MS/s has 0.10 mW of reserve, and the redraw, the clamp
+       fix and top-level wire estimates may add 1.75 to 2.45 pF switched
+       a cycle.
+     - serious
+     - Power table re-based after the clamp fix; the P1E driver and the
+       PMOS clamp lines shrank with the NMOS-only sampler clamps;
+       top-level estimates are to keep only the wire between slices once
+       the slices are extracted.
+     - power_160 and power_40 (power table in the design notes)
+     - met
+   * - 24
+     - CI's own per-run targets add up to about 190 CPU minutes against
+       the 100 that a 2-core machine allows, and tolerances cannot close
+       it.
+     - serious
+     - Fewer and shorter runs: the rail searches only in the agreement
+       bench, a narrower threshold bisection, the agreement bench's
+       converter beside its characterisation, KLU on the converter deck.
+     - CI's time and CPU minutes in each closing note; the ci_time row
+       of signoff/pending until both are met
+     - open

@@ -103,15 +103,15 @@ xp1e p1eb p1e vdd vss cg_inv wn=2u wp=4u
 xp1ebd p1e p1ebd vdd vss cg_inv wn=6u wp=12u
 
 * P1S
-* a 0.7 ns pulse at the start of P1, timed by four slow stages, so that it also covers the latch reset
+* a 0.6 ns pulse at the start of P1, timed by three slow stages
 * With two stages, a decision far from balance still left 7 mV of its swing on the preamp outputs at the
-* slow corner, and it decayed only with tau_AZ through the rest of P1E (design notes, memory term).
+* slow corner, and it decayed only with tau_AZ through the rest of P1E. A fourth stage took that much
+* more from the offset storage and raised the threshold sigma at slow from 1.50 to 1.85 mV (design notes).
 xps1 p1int ps1 vdd vss cg_slow
 xps2 ps1 ps2 vdd vss cg_slow
 xps3 ps2 ps3 vdd vss cg_slow
-xps4 ps3 ps4 vdd vss cg_slow
-xps5 ps4 ps5 vdd vss cg_inv
-xps0 p1int ps5 ps0 vdd vss cg_nand2 wn=2u wp=2u
+xps4 ps3 ps4 vdd vss cg_inv
+xps0 p1int ps4 ps0 vdd vss cg_nand2 wn=2u wp=2u
 * p1sb carries 15 equalizer PMOS of 8 um, about 0.3 pF with its wire
 xp1s ps0 p1s vdd vss cg_inv wn=3u wp=6u
 xp1sb p1s p1sb vdd vss cg_inv wn=6u wp=12u

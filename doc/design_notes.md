@@ -423,6 +423,12 @@ was not taken. `make threshold` (typical, speed 1, one thread) took 13 s after
 the reference-end capacitors went in; in the whole `signoff run` the median run
 was 12 s at speed 1 and 16 s at speed 0.
 
+With the threshold sigma near 1 to 2 mV the bisection now spans 20 mV about
+the ideal tap in 6 steps, which leaves the same 0.31 mV bracket, and a search
+that ends without both decisions fails the run. Measured on one run each
+(signoff sim, typical, old fixture), the CPU fell from 17.6 to 11.5 s at
+speed 1 and from 21.1 to 14.9 s at speed 0, with the same thresholds.
+
 ## Reference ends without capacitance
 
 In the whole `signoff run` of the threshold row, three mismatch samples at the
@@ -457,10 +463,14 @@ The model takes its parameters from the transistors inside each model bench
 
 - the ladder's operating point with the references behind their 20 ohm
   sources, which gives every tap, with the ends moved inward by 7.9 to 9.3 mV;
-- at taps 1, 8 and 15, the slice threshold with VIN held, after a sample at
-  VREFN and after one at VREFP (the memory term), each by bisection from a
-  fresh start with the whole clock running, and the decision time at 1 and
-  10 mV, which gives the latch time constant;
+- at taps 1, 8 and 15, the slice threshold with VIN held and the decision
+  time at 1 and 10 mV, which gives the latch time constant, each by
+  bisection from a fresh start with the whole clock running. The agreement
+  bench, whose sine moves far between samples, also finds the threshold
+  after a sample at VREFN and after one at VREFP (the memory term). The
+  linearity and yield benches leave those two searches out, since a clocked
+  ramp's previous sample is within an LSB of the present one, hold the
+  model's memory term at zero and say so in their output;
 - the preamplifier's output noise from .noise with its real load, referred to
   the input by its low-frequency gain, counted twice for output offset
   storage, plus four kT/C samples of Cs. This is an estimate (0.36 to 0.51 mV
@@ -511,10 +521,108 @@ stored offset misses. A kick upward (tap 15 after VREFN) leaves the PMOS clamp
 with its source at the higher top plate and settles fast, which is why only
 the bottom taps after a high sample are hit.
 
-- Not fixed in this issue. The fix is a wider PMOS clamp or a bootstrapped
-  NMOS clamp gate on the sampler's top plates, which needs the slice rows run
-  again. The model carries the term, the row sndr is met at slow on
-  transistors, and the figure stands in signoff/pending.
+The fix took three attempts, each judged by the memory bench of the error
+budget (design/budget.toml, schematic, threshold from a steady input and
+after a sample at each rail) and by design/benches/memwave.sp, which saves
+the preamp inputs, outputs and latch inputs of both runs and prints their
+differences just before the clamps open and at the strobe.
+
+1. The NMOS clamps of the sampler took a boosted gate line, p1eh, from a new
+   block, ip/clampboost.sp: the bootstrap cell of the P1 and P2 switches,
+   resting on its own copy of VCM behind a resistor and 2.4 pF, so that its
+   draw and its short path to VSS at the release land on the copy. The top
+   plate then settled within 0.1 mV, and slice 1 after VREFP moved by
+   0 mV, but the memory moved elsewhere: -1.29 and +0.70 mV at tap 8 and
+   -1.52 mV at tap 15 after VREFN (slow, speed 1). The waveforms showed the
+   preamp outputs still 7 to 10 mV apart between the two runs at the end of
+   P1E. The 0.4 ns P1S left about 7 mV of a decision's swing, which then
+   decayed only with tau_AZ, and the latch-side clamps (1 um NMOS off at
+   VCM, 3 um PMOS) settled slowly after the latch reset kicked latp and latn
+   by about 100 mV.
+2. The equalizer PMOS went from 3 to 8 um, P1S from two to three slow stages
+   (0.6 ns), and the latch-side NMOS clamps joined p1eh. With the PMOS
+   clamps kept beside the boosted NMOS, the memory at slow, speed 1 came to
+   -0.23 and +0.52 mV at tap 1, -0.14 and +0.23 mV at tap 8 and -0.23 and
+   +0.05 mV at tap 15. The slice fixture, whose stand-ins now carry real
+   clamps, then showed the steady thresholds of the end taps 10.7 and 8.2 mV
+   below their taps at typical (2.5 mV at tap 8). The PMOS clamps open first,
+   on p1eb, and lift VCM by 21 mV while the boosted NMOS still holds every top
+   plate to it; the taps near the reference ends do not follow VCM, so each
+   end slice stores the kick. Narrower PMOS clamps (6, 4, 2 and 1 um) gave
+   -10.7, -7.8, -4.2 and -2.2 mV at tap 1.
+3. The sampler clamps are NMOS alone on p1eh. The latch-side clamps keep a
+   3 um PMOS, on a new line p1ebd that rises two gates after p1eb, so its kick
+   onto VCM comes when no top plate samples it, and the input clamps'
+   injection is stored on Cc with the offset. The P1S drivers were sized for
+   the wider equalizer.
+
+P1S trades the memory term against the offset storage. Threshold sigma at
+slow, speed 1 (threshold bench, 30 samples, schematic) was 1.33, 1.50 and
+1.85 mV with two, three and four slow stages in P1S, and the latch input at
+the strobe after VREFN against steady at tap 15 (memwave, slow) differed by
+4.0, 1.4 and 0.1 mV. Three stages were kept. The release order of the
+latch-side PMOS (1.88 mV) and the equalizer width (1.76 mV with 3 um, four
+stages) hardly moved the sigma.
+
+A trial on the way put the dummy P1 NMOS, which sits at VCM and gets only
+0.65 V of drive from tap 1's bootstrap at slow, on p1eh as well. It settled
+the dummy plate faster in autozero, but the dummy switch then opened with the
+clamps, before the tap side's P1, and their release kicks no longer matched.
+The preamp input carried -25 mV at the start of P2 and the threshold at ss,
+1.08 V, 85 C moved by +27.7 mV (make crossings). The dummy P1 NMOS is back on
+its tap's bootstrap line, as review case 13 asks.
+
+The steady thresholds of the final circuit sit +0.52, +0.93 and +1.05 mV from
+taps 1, 8 and 15 at typical, +0.33, +1.87 and +0.86 mV at slow and +1.34,
++1.09 and +1.60 mV at fast (memory bench, speed 1, schematic). The memory term
+at every corner and both speeds is in the table below (memory bench,
+schematic, threshold after a sample at VREFN and at VREFP minus the steady
+threshold, in mV, bisection brackets of 0.03 and 0.02 mV). Every term is
+within 0.34 mV, against the 0.5 mV target.
+
+| Corner | Speed | Tap 1 | Tap 8 | Tap 15 |
+|---|---|---|---|---|
+| typical | 1 | -0.04, -0.04 | -0.06, -0.04 | -0.08, +0.01 |
+| typical | 0 | -0.01, -0.01 | -0.01, +0.01 | -0.01, +0.04 |
+| slow | 1 | -0.20, +0.34 | -0.20, +0.20 | -0.06, -0.01 |
+| slow | 0 | -0.01, +0.01 | -0.04, +0.01 | -0.04, +0.01 |
+| fast | 1 | -0.04, -0.06 | -0.01, +0.01 | -0.04, +0.04 |
+| fast | 0 | +0.01, +0.04 | -0.04, +0.01 | -0.06, -0.01 |
+
+The release of the NMOS clamps still pulls VCM down by about 14 mV at the
+slow corner (fixture, tap 8, while p1eh falls from 1.45 to 1.0 V) through
+their gate overlap, and VCM recovers within about 0.2 ns. It is the same in
+every cycle and is carried by the steady thresholds above.
+
+## Slice fixture stand-ins and VCM
+
+The one-slice fixture loaded each other tap with its 150 fF sampling
+capacitor tied straight to VCM. That loads the taps, but not VCM or the P1E
+lines as the slices do, and it hid the kick of the clamps onto VCM at the
+reference sampling edge (21 mV with PMOS clamps, about 0.2 mV in the old
+fixture). Each stand-in is now Cs from its tap to a top plate with the
+sampler's own NMOS clamp to VCM and 50 fF for the preamp input. The other
+clamps of 14 slices on VCM (the dummy side, the dummy P1 switch and the latch
+side) are one lumped device of each kind, with drain and source on VCM, so
+VCM and the clamp lines take their gate charge. The stand-in on the
+simulated slice's own tap is left floating, so VCM and p1eh carry one slice's
+top-plate clamp more than the macro.
+
+The stand-ins' top plates float at DC. Without an initial condition they
+started at 0 V, the first autozero pulled all fourteen up to VCM through
+their Cs and kicked every tap, and the threshold bench, which reads the
+decision after that first autozero, found no threshold within 10 mV of tap 8
+at slow. They now start at VCM like the slice's own inputs.
+
+## Symmetric done gate
+
+The integration-done NOR stacked two PMOS, so dip drove the device at VDD and
+din the one at the output, and their loads differed. On the extracted slice
+of the first layout that difference moved the threshold by about 0.9 mV. The
+NOR now has two PMOS stacks in parallel with their gate order swapped, each
+device half as wide, so the pull-up strength and the total gate load are
+unchanged and dip and din see the same load in every slice and in the
+replica.
 
 ## CI time with the model benches
 
