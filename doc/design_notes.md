@@ -572,22 +572,22 @@ The preamp input carried -25 mV at the start of P2 and the threshold at ss,
 1.08 V, 85 C moved by +27.7 mV (make crossings). The dummy P1 NMOS is back on
 its tap's bootstrap line, as review case 13 asks.
 
-The steady thresholds of the final circuit sit +0.52, +0.93 and +1.05 mV from
-taps 1, 8 and 15 at typical, +0.33, +1.87 and +0.86 mV at slow and +1.34,
-+1.09 and +1.60 mV at fast (memory bench, speed 1, schematic). The memory term
-at every corner and both speeds is in the table below (memory bench,
-schematic, threshold after a sample at VREFN and at VREFP minus the steady
-threshold, in mV, bisection brackets of 0.03 and 0.02 mV). Every term is
-within 0.34 mV, against the 0.5 mV target.
+The steady thresholds of the final circuit sit +0.52, +0.90, +1.02 mV from
+taps 1, 8 and 15 at typical, +0.46, +1.87, +0.86 mV at slow and +1.28, +1.05, +1.57 mV at
+fast (memory bench, speed 1, schematic). The memory term at every corner and
+both speeds is in the table below (memory bench, schematic, threshold after a
+sample at VREFN and at VREFP minus the steady threshold, in mV, bisection
+brackets of 0.03 and 0.02 mV). Every term is within 0.27 mV, against the
+0.5 mV target.
 
 | Corner | Speed | Tap 1 | Tap 8 | Tap 15 |
 |---|---|---|---|---|
-| typical | 1 | -0.04, -0.04 | -0.06, -0.04 | -0.08, +0.01 |
-| typical | 0 | -0.01, -0.01 | -0.01, +0.01 | -0.01, +0.04 |
-| slow | 1 | -0.20, +0.34 | -0.20, +0.20 | -0.06, -0.01 |
-| slow | 0 | -0.01, +0.01 | -0.04, +0.01 | -0.04, +0.01 |
-| fast | 1 | -0.04, -0.06 | -0.01, +0.01 | -0.04, +0.04 |
-| fast | 0 | +0.01, +0.04 | -0.04, +0.01 | -0.06, -0.01 |
+| typical | 1 | -0.01, -0.06 | -0.04, -0.06 | -0.04, +0.01 |
+| typical | 0 | -0.01, -0.01 | -0.01, +0.04 | -0.04, +0.04 |
+| slow | 1 | -0.15, +0.27 | -0.04, +0.08 | +0.27, +0.01 |
+| slow | 0 | -0.01, +0.06 | -0.06, +0.01 | -0.08, +0.04 |
+| fast | 1 | +0.01, -0.04 | +0.01, +0.01 | -0.01, +0.06 |
+| fast | 0 | +0.01, +0.04 | -0.04, +0.01 | -0.01, +0.04 |
 
 The release of the NMOS clamps still pulls VCM down by about 14 mV at the
 slow corner (fixture, tap 8, while p1eh falls from 1.45 to 1.0 V) through
