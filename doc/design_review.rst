@@ -50,7 +50,8 @@ the design met its row without it).
      - serious
      - P1 and P2 get a bootstrapped NMOS gate, and the bootstrap now
        lifts its bottom plate at once through a kick NMOS. P1E gates at
-       VCM stay plain and PMOS-dominant.
+       VCM, first plain and PMOS-dominant, are now NMOS with a gate
+       boosted from a copy of VCM (case 22).
      - switch bench at typical and slow (design notes); sndr and
        function at slow
      - met
@@ -77,7 +78,7 @@ the design met its row without it).
      - Clock drive under-budgeted. About 4 pF of switched gate and wire
        puts power_40 at 1.13 to 1.36 mW against 1.2 mW.
      - serious
-     - Ladder of 1.0 kohm, switches sized to their loads, PMOS-dominant
+     - Ladder of 1.0 kohm, switches sized to their loads, small
        VCM switches, every clock line budgeted from its netlist load,
        preamp tails of 105 and 25 uA.
      - power_160 and power_40, with each supply printed
@@ -99,8 +100,9 @@ the design met its row without it).
        one search per tap in the linearity bench, CI time recorded at
        each landing.
      - CI time in the closing note of each landing. With the model
-       benches and all five faults, a clean-clone CI run took 51 min on 8
-       cores (design notes, CI time with the model benches)
+       benches and all five faults a clean-clone CI run took 51 min on 8
+       cores, and after the bench cuts of case 24 32.6 min and 170.7 CPU
+       minutes (design notes, CI time after the bench cuts)
      - open
    * - 8
      - The decision bench could not measure. With a constant overdrive
@@ -253,9 +255,11 @@ the design met its row without it).
        stand-ins carry the clamps, and a trial with PMOS clamps beside
        the boosted NMOS showed the end taps' thresholds 8 to 11 mV off
        through a 21 mV lift of VCM, which this form removes.
-     - kickback bench (each tap against VCM at the sampling edge); the
-       memory bench at taps 1, 8 and 15; function and sndr
-     - met
+     - kickback bench (each tap against VCM at the sampling edge, 1.4
+       to 12 mV against a 2 mV target, own pending row); the memory bench
+       at taps 1, 8 and 15 (within 0.27 mV at every corner and speed);
+       function and sndr
+     - open
    * - 23
      - Power at 40 MS/s has 0.10 mW of reserve, and the redraw, the clamp
        fix and top-level wire estimates may add 1.75 to 2.45 pF switched
@@ -265,7 +269,8 @@ the design met its row without it).
        PMOS clamp lines shrank with the NMOS-only sampler clamps;
        top-level estimates are to keep only the wire between slices once
        the slices are extracted.
-     - power_160 and power_40 (power table in the design notes)
+     - power_160 and power_40: 3.72 and 1.138 mW, 0.062 mW of reserve
+       at 40 MS/s (power table in the design notes)
      - met
    * - 24
      - CI's own per-run targets add up to about 190 CPU minutes against
@@ -275,6 +280,7 @@ the design met its row without it).
      - Fewer and shorter runs: the rail searches only in the agreement
        bench, a narrower threshold bisection, the agreement bench's
        converter beside its characterisation, KLU on the converter deck.
-     - CI's time and CPU minutes in each closing note; the ci_time row
-       of signoff/pending until both are met
+     - CI's time and CPU minutes in each closing note (32.6 min and
+       170.7 CPU minutes); the ci_time row of signoff/pending until both
+       are met
      - open

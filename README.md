@@ -17,6 +17,7 @@ or 40 MS/s at a quarter of the preamplifier current.
    VCM ─────────Cs'─┴─▶ preamp (−)                       └─P1E─ VCM
    * transmission gates whose NMOS gate is bootstrapped
  replica latch on VCM ─▶ integration done ─▶ end of P2 for all slices
+ P1E ─▶ clamp boost on its own copy of VCM ─▶ boosted gates of the NMOS P1E clamps
  THERM[15:1], DCLK ─▶ rtl/encoder.sv (bubble correction, registered) ─▶ CODE[3:0]
 ```
 
@@ -24,9 +25,10 @@ or 40 MS/s at a quarter of the preamplifier current.
 
 The table follows the datasheet (doc/datasheet.md), which also gives the
 ports, the effective sampling delay at each speed, the model's characterised
-figures and the plots. Every figure comes from one `make signoff` run
-(`signoff run signoff/caurex.toml`) at commit e44961c on 8 cores, in which
-every row was met and the five planted faults were caught. "Schematic" means
+figures and the plots. Every figure comes from one clean-clone CI run (Run
+CI: `bash .ci/run`, which ends in `signoff run` on each configuration) at
+commit 3f69391 on 8 cores, in which every row of signoff/caurex.toml was met
+and the five planted faults were caught. "Schematic" means
 the hand-written netlists with junction areas and estimated wire loads,
 "model" the real-number model with parameters from the schematic's own slice
 benches, "logic" the encoder's RTL and "routed" the encoder after the stock
@@ -37,24 +39,24 @@ ff, 1.32 V, 85 C.
 
 | Row | Condition | typical | slow | fast | Limit | From |
 |---|---|---|---|---|---|---|
-| threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 0.98 mV | 1.12 mV | 1.21 mV | at most 3.0 mV | schematic |
-| threshold_sigma | same, speed 0 | 0.82 mV | 0.64 mV | 1.02 mV | at most 3.0 mV | schematic |
-| threshold_sigma_stretch | the same runs | 0.98 / 0.82 mV | 1.12 / 0.64 mV | 1.21 / 1.02 mV | at most 1.5 mV (stretch) | schematic |
-| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.69 ns | 1.05 ns | 0.53 ns | at most 1.5 ns | schematic |
-| decision_time | same, speed 0 | 0.70 ns | 1.06 ns | 0.54 ns | at most 1.5 ns | schematic |
+| threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 1.14 mV | 1.50 mV | 1.16 mV | at most 3.0 mV | schematic |
+| threshold_sigma | same, speed 0 | 0.82 mV | 0.81 mV | 0.91 mV | at most 3.0 mV | schematic |
+| threshold_sigma_stretch | the same runs | 1.14 / 0.82 mV | 1.50 / 0.81 mV | 1.16 / 0.91 mV | at most 1.5 mV (stretch) | schematic |
+| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.69 ns | 1.20 ns | 0.53 ns | at most 1.5 ns | schematic |
+| decision_time | same, speed 0 | 0.68 ns | 1.02 ns | 0.53 ns | at most 1.5 ns | schematic |
 | preamp_gain | preamp bench, Cc and the latch as load, speed 1 | 8.01 | 9.12 | 6.66 | at least 6 V/V | schematic |
 | preamp_gain | same, speed 0 | 9.89 | 11.06 | 8.55 | at least 6 V/V | schematic |
 | preamp_gain_low_supply (own row) | ff, 1.08 V, 85 C; speed 1, speed 0 | | | 6.52 / 7.59 | at least 6 V/V | schematic |
-| kickback | kickback bench, tap error at the reference sampling edge, VIN rail to rail, 160 MS/s | 0.92 mV | 1.80 mV | 0.34 mV | at most 2.0 mV | schematic |
+| kickback | kickback bench, tap error before the reference sampling edge, VIN rail to rail, 160 MS/s | 0.32 mV | 1.43 mV | 0.22 mV | at most 2.0 mV | schematic |
 | function_typical, function | converter bench, largest code error over 128 conversions of a -0.5 dBFS sine at 61/128 of 160 MHz | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | schematic |
-| sndr | the same records | 25.91 dB | 26.05 dB | 25.90 dB | at least 23.5 dB | schematic |
-| sndr_250_stretch | the same at 250 MS/s | 25.84 dB | | | at least 23.5 dB (stretch) | schematic |
-| power_160 | power bench, all supplies and references, 160 MS/s | 3.58 mW | | | at most 4.0 mW | schematic |
-| power_40 | power bench, 40 MS/s | 1.10 mW | | | at most 1.2 mW | schematic |
-| dnl | linearity bench, clocked ramp of 256 conversions an LSB, speed 1 / speed 0 | 0.012 / 0.013 LSB | 0.010 / 0.011 LSB | 0.011 / 0.011 LSB | at most 0.5 LSB | model |
-| inl | the same ramps, endpoint fit, speed 1 / speed 0 | 0.018 / 0.009 LSB | 0.012 / 0.008 LSB | 0.015 / 0.019 LSB | at most 0.5 LSB | model |
+| sndr | the same records | 25.98 dB | 25.97 dB | 26.05 dB | at least 23.5 dB | schematic |
+| sndr_250_stretch | the same at 250 MS/s | 25.53 dB | | | at least 23.5 dB (stretch) | schematic |
+| power_160 | power bench, all supplies and references, 160 MS/s | 3.72 mW | | | at most 4.0 mW | schematic |
+| power_40 | power bench, 40 MS/s | 1.14 mW | | | at most 1.2 mW | schematic |
+| dnl | linearity bench, clocked ramp of 256 conversions an LSB, speed 1 / speed 0 | 0.015 / 0.008 LSB | 0.027 / 0.008 LSB | 0.015 / 0.017 LSB | at most 0.5 LSB | model |
+| inl | the same ramps, endpoint fit, speed 1 / speed 0 | 0.010 / 0.016 LSB | 0.043 / 0.010 LSB | 0.017 / 0.023 LSB | at most 0.5 LSB | model |
 | yield | yield bench, 1000 draws, no missing code and INL at most 0.5 LSB, speed 1 / speed 0 | | 100 / 100 % | | at least 99 % | model |
-| model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.05 dB | | | at most 1.0 dB | model and schematic |
+| model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.055 dB | | | at most 1.0 dB | model and schematic |
 | encoder_bench | Verilator bench around the model: every code, 240 single bubbles, reset | 0 failures of 335 checks | | | 0 | logic |
 | encoder_reset | Icarus reset test, THERM at X, Z or toggling | 0 unknown bits of 321 samples | | | 0 | logic |
 | encoder_setup_slack | flow bench, 4.0 ns DCLK, worst of the slow and fast Liberty with a 5 % derate | 0.98 ns | | | at least 0 | routed |

@@ -388,21 +388,22 @@ latch, its done gate and the SR stage, in place of the generic tracks.
 
 `make crossings` runs the shortest benches at the crossings that the
 specification's ranges allow and no locked corner combines (design/budget.toml,
-schematic, speed 1; the preamp at both speeds). Every block works at every
-crossing:
+schematic, speed 1). It was run again on the final netlists of the P1E clamp
+change, and every block works at every crossing:
 
-| Crossing | Preamp gain, speed 1 and 0 | Decision | Threshold error, no mismatch | Kickback |
+| Crossing | Preamp gain | Decision | Threshold error, no mismatch | Kickback |
 |---|---|---|---|---|
-| ss, 1.32 V, -20 C | 9.39, 12.93 | 0.67 ns | -0.16 mV | 1.32 mV |
-| ss, 1.08 V, 85 C | 7.26, 8.21 | 1.07 ns | +0.78 mV | 2.00 mV |
-| ff, 1.08 V, -20 C | 8.23, 10.11 | 0.67 ns | +0.16 mV | 0.50 mV |
-| ss, 1.08 V, -20 C, rppd and cap_cmim at their fast corner | 8.13, 10.30 | 1.09 ns | +1.41 mV | 0.94 mV |
-| ff, 1.32 V, 85 C, rppd and cap_cmim at their slow corner | 7.78, 9.38 | 0.53 ns | -0.16 mV | 0.99 mV |
+| ss, 1.32 V, -20 C | 9.39 | 0.68 ns | +1.09 mV | 0.66 mV |
+| ss, 1.08 V, 85 C | 7.26 | 1.16 ns | +1.41 mV | 1.49 mV |
+| ff, 1.08 V, -20 C | 8.23 | 0.68 ns | +0.78 mV | 0.29 mV |
+| ss, 1.08 V, -20 C, rppd and cap_cmim at their fast corner | 8.13 | 1.12 ns | +2.03 mV | 0.72 mV |
+| ff, 1.32 V, 85 C, rppd and cap_cmim at their slow corner | 7.78 | 0.53 ns | +0.78 mV | 0.46 mV |
 
-Kickback at ss, 1.08 V, 85 C sits
-on the limit (1.997 mV), because the slow process and the warm ladder both
-stretch its settling. It is no locked corner, so no row holds it, and it is
-recorded here.
+Kickback at ss, 1.08 V, 85 C was 2.00 mV before the clamp change, on the
+limit, because the slow process and the warm ladder both stretch its
+settling. It is 1.49 mV now, within the 1.8 mV that a 10% margin allows. No
+locked row holds the crossings, so they are recorded here. The decision at
+ss, 1.08 V, 85 C is the slowest at 1.16 ns.
 
 ## The SPEED fault crashed the preamp bench
 
@@ -589,10 +590,28 @@ brackets of 0.03 and 0.02 mV). Every term is within 0.27 mV, against the
 | fast | 1 | +0.01, -0.04 | +0.01, +0.01 | -0.01, +0.06 |
 | fast | 0 | +0.01, +0.04 | -0.04, +0.01 | -0.01, +0.04 |
 
-The release of the NMOS clamps still pulls VCM down by about 14 mV at the
-slow corner (fixture, tap 8, while p1eh falls from 1.45 to 1.0 V) through
-their gate overlap, and VCM recovers within about 0.2 ns. It is the same in
-every cycle and is carried by the steady thresholds above.
+The kickback bench now also prints each tap against VCM at the reference
+sampling edge, taken where p1eh falls through VDD, against the same
+difference at rest. The design target is 2 mV at every tap. In the sign-off
+run below (Run CI, schematic) it is 1.4 to 8.9 mV at typical, 0.3 to 5.2 mV at
+slow and 4.6 to 12.0 mV at fast, smallest near tap 8 and largest at the end
+taps, which the low-impedance reference ends hold while VCM moves. The release
+of the NMOS clamps pulls VCM down by 8 to 19 mV through their gate overlap
+within about 0.1 ns, and the reading falls inside that move, so it is an upper
+bound of what Cs stores rather than the stored error itself. The fixture's
+slice thresholds at taps 1, 8 and 15 sit within 1.9 mV of their taps (memory
+bench, above) and the converter keeps 25.97 to 26.05 dB, but the target is not met
+as the bench reads it, and it stays on the pending list. A decoupling
+capacitor on VCM inside the macro would shrink the move; it is not built.
+
+The clamp change cost two rows some margin (Run CI against Run S, schematic,
+speed 1): threshold sigma at slow rose from 1.12 to 1.50 mV, which meets the
+1.5 mV stretch row by 0.003 mV, and the decision at slow went from 1.05 to
+1.20 ns against the 1.5 ns limit. The sigma follows the shorter offset
+storage after the longer P1S (above). The cause of the slower decision was not
+separated. The first suspect is the common mode of the latch inputs, which
+the release of the boosted clamps leaves 10 to 25 mV below VCM in P2 in the
+fixture's waveforms, so the latch pair starts with less overdrive.
 
 ## Slice fixture stand-ins and VCM
 
@@ -624,6 +643,28 @@ device half as wide, so the pull-up strength and the total gate load are
 unchanged and dip and din see the same load in every slice and in the
 replica.
 
+## Power after the clamp fix
+
+The power bench of Run CI (typical, schematic, all supplies and references,
+16 conversions) re-bases the power table of the plan. The preamp tails are
+their design currents, and the rest of VDD is switched capacitance and bias.
+
+| Part | 160 MS/s | 40 MS/s |
+|---|---|---|
+| VDD, all of it | 3.355 mW | 0.868 mW |
+| of which preamp tails, 15 x 105 and 15 x 25 uA at 1.2 V | 1.89 mW | 0.45 mW |
+| of which the rest (latches, SR stages, clock lines, bootstraps, clamp boost, switch gates) | 1.47 mW | 0.42 mW |
+| ladder, VREFP and VREFN | 0.276 mW | 0.245 mW |
+| VCM, which now also feeds the clamp boost's copy | 0.086 mW | 0.022 mW |
+| IBIAS | 0.004 mW | 0.004 mW |
+| total | 3.72 of 4.0 mW | 1.138 of 1.2 mW |
+| reserve | 0.28 mW | 0.062 mW |
+
+Before the clamp fix the totals were 3.58 and 1.10 mW. The clamp boost, the
+wider equalizer and its drivers and the longer P1S added to VDD, while the
+sampler's PMOS clamps, and with them most of the P1E driver, went. The
+reserve at 40 MS/s stays above the 0.05 mW kept for the drawn slices.
+
 ## CI time with the model benches
 
 With the model, encoder and flow benches and the ladder and bubble faults,
@@ -650,3 +691,46 @@ of signoff/caurex.toml at 42 min and its faults at 14 min. A clean-clone
 This is not fixed in this issue. A faster converter deck or a shorter
 linearity characterisation is the next step, and each change to a bench must
 be run again at every corner.
+
+## CI time after the bench cuts
+
+The CI benches were cut in run count and length, never in tolerance:
+
+- the threshold bench spans 20 mV about the ideal tap in 6 steps (9 steps
+  over 160 mV before), with the same 0.31 mV bracket;
+- the linearity and yield characterisations leave out the two searches after
+  a rail sample, which only the agreement bench needs, and keep the decision
+  runs;
+- the agreement bench runs its converter deck beside its characterisation,
+  one ngspice thread each in its own folder, and stops the converter when the
+  characterisation fails;
+- the converter deck solves with KLU, which left all 128 codes unchanged at
+  160 and 250 MS/s at typical and cut its CPU by 18 % on one run.
+
+A clean-clone `bash .ci/run` with an empty HOME at commit 3f69391 (Run CI)
+took 32.6 min on 8 cores and 170.7 CPU minutes (user and system time of
+/usr/bin/time around the whole run), with the spec check of
+signoff/caurex.toml at 1570 s and its faults at 337 s. Before the cuts it took
+51 min and about 230 CPU minutes. The table sums each bench's runs from the
+first file of a run folder to its last, which is wall time while eight runs
+shared the machine, about the CPU time.
+
+| Bench | Runs | Minutes in all | Each run | Plan's target a run |
+|---|---|---|---|---|
+| converter | 4 | 56.1 | 14.0 min | 12 min |
+| threshold | 180 | 46.3 | 15.4 s | 12 s (160 MS/s), 20 s (40 MS/s) |
+| yield | 2 | 15.0 | 7.5 min | 8 min |
+| agreement | 1 | 14.0 | 14.0 min | 15 min |
+| linearity | 6 | 11.4 | 1.9 min | 3 min |
+| ladder_segment fault (linearity) | 6 | 10.8 | 1.8 min | 3 min |
+| power | 2 | 5.5 | 2.8 min | 3 min |
+| kickback | 3 | 5.3 | 1.8 min | 2 min |
+| decision | 6 | 2.2 | 22 s | 40 s |
+| flow | 1 | 1.5 | 1.5 min | 5 min |
+| encoder, preamp, speed_polarity and encoder_bubble faults | 16 | 0.3 | | 1 min, 5 s |
+
+Neither target is met: 32.6 of 30 minutes and 170.7 of 120 CPU minutes. The
+converter's four runs and the threshold bench's 180 runs take 102 minutes
+between them, and the fixture's stand-ins, which now carry their clamps, add
+eighteen devices to each threshold run. ci_time stays on the pending list.
+
