@@ -1,5 +1,6 @@
 Caurex sampling switch on-resistance over the input range, clocked bootstrap
 .include $ROOT/ip/bootstrap.sp
+.include $ROOT/ip/clampboost.sp
 
 * CLOCK
 * low is the switch phase and high recharges the bootstrap capacitor, at the 160 MS/s half period
@@ -45,9 +46,16 @@ xmload14 source gatep2 source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.6
 cwirep2h gatep2 vss 80f
 
 * AUTOZERO CLAMP (P1E)
-* plain PMOS-dominant gate with static gates, for reference
-xmp1en drainp1e vdd source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp1ep drainp1e vss source vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.14p ad=2.04p ps=7.14u pd=13.4u
+* the sampler's NMOS clamp on the clamp boost's line, which rests on VCM behind its 20 ohm source;
+* the other 88 um of clamp gates on the line are one device, and its reading counts at 0.70 V only
+* The boost has its own phase branch, so that it does not load the bootstraps' phase line.
+vcmsrc cmsrc 0 0.70
+rcm cmsrc vcm 20
+rphaseclamp phasesrc phibclamp 50
+xclampboost phibclamp vcm p1eh vdd vss clampboost
+xmp1en drainp1e p1eh source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1eload vcm p1eh vcm vss sg13_lv_nmos w=88u l=0.13u ng=44 as=15.3p ad=14.96p ps=104.2u pd=102.0u
+cwirep1eh p1eh vss 80f
 
 .control
 * the switch current is read at the last point, late in the fourth switch phase, because

@@ -67,13 +67,20 @@ source 1 ns after the edge.
   times the per-slice widths.
 
 The switch bench (`make switch`, on-resistance at the fourth switch phase at
-160 MS/s, source swept from 0.35 to 0.85 V) gives after both fixes below:
+160 MS/s, source swept from 0.35 to 0.85 V) was run again on the netlists of
+the P1E clamp change, where P1E is the sampler's NMOS clamp on the clamp
+boost's line:
 
 | Switch | typical | slow |
 |---|---|---|
-| P1, bootstrapped 2/2 um | 432 to 460 ohm | 572 to 654 ohm |
-| P2, shared bootstrap | 616 to 739 ohm | 940 to 1341 ohm |
-| P1E at 0.70 V | 1283 ohm | 2129 ohm |
+| P1, bootstrapped 2/2 um | 448 to 486 ohm | 615 to 711 ohm |
+| P2, shared bootstrap | 727 to 911 ohm | 1226 to 1870 ohm |
+| P1E at 0.70 V | 592 ohm | 951 ohm |
+
+The first table of this note gave P2 616 to 739 ohm at typical and 940 to
+1341 ohm at slow, and P1E 1283 and 2129 ohm as the plain PMOS-dominant gate.
+The netlists just before the clamp change also read 1222 to 1866 ohm for P2 at
+slow, so the earlier P2 figures do not hold for today's bootstrap.
 
 Both bootstrapped gates stay within a factor of 1.5 over the input range at
 the slow corner, so the P2 tracking delay moves by well under the 0.4 ns that
