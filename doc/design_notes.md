@@ -82,9 +82,9 @@ The first table of this note gave P2 616 to 739 ohm at typical and 940 to
 The netlists just before the clamp change also read 1222 to 1866 ohm for P2 at
 slow, so the earlier P2 figures do not hold for today's bootstrap.
 
-Both bootstrapped gates stay within a factor of 1.5 over the input range at
-the slow corner, so the P2 tracking delay moves by well under the 0.4 ns that
-the plain gate would have given.
+Both bootstrapped gates stay within a factor of about 1.5 over the input
+range at the slow corner (1.53 for P2), so the P2 tracking delay moves by
+well under the 0.4 ns that the plain gate would have given.
 
 ## P1E clamps too weak
 
