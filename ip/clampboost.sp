@@ -2,7 +2,7 @@
 * QUIET COPY OF VCM
 * The boost rests on its own copy of VCM, so the charge that it draws while it lifts the line, and the
 * short path to VSS at its release, land on the copy and not on the VCM that every Cs stores against.
-* 520 ohm and 2.4 pF keep the copy within about 0.1 V of VCM at 160 MS/s.
+* With 520 ohm and 2.4 pF the copy stays between 0.52 and 0.69 V at 160 MS/s.
 xrcopy vcm copy vss rppd w=2u l=4u b=0
 xccopy copy vss cap_cmim w=40u l=40u
 

@@ -6,14 +6,14 @@ xccn latn outn cap_cmim w=5.8u l=5.8u
 
 * OUTPUT EQUALIZER (P1S)
 * erases the previous decision's swing before the offset is stored
-* the outputs sit near 0.77 V at the slow corner, where the PMOS carries most of the short, so the PMOS
-* is 8 um there for about 1 kohm
+* the outputs sit near 0.77 V at the slow corner, where the PMOS carries most of the short; at 3 um it
+* left 7 mV of a decision's swing on the outputs after P1S there, so it is 8 um
 xmeqn outp p1s outn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmeqp outp p1sb outn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=2.72p ps=9.36u pd=17.36u
 
 * LATCH INPUT CLAMPS (P1E)
-* the NMOS gates sit on the boosted line and the PMOS on p1ebd, so the pair stays near 1 kohm at VCM at
-* the slow corner and adds little to RL x Cc during autozero
+* the NMOS gates sit on the boosted line and the PMOS on p1ebd; the boosted NMOS conducts at VCM at
+* the slow corner, where the plain one was off, so the pair adds little to RL x Cc during autozero
 * p1ebd rises two gates after the sampler clamps open. The injection of the input clamps is then
 * stored on Cc with the offset, and the PMOS kick onto VCM comes when no top plate samples it.
 xmclamppn latp p1eh vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
