@@ -53,7 +53,8 @@ run
 * VDD/2, ahead of that edge at every corner.
 * The reference is sampled where p1eh falls through VDD, which leaves the NMOS clamps about their
 * threshold at VCM. Each tap's level there is printed as edge_error_mv, and its error against VCM
-* there, which is what Cs stores, as tapK_against_vcm_mv.
+* there as tapK_against_vcm_mv. VCM still moves within that edge, so the reading bounds what Cs
+* stores rather than giving it (design notes, memory term).
 let half = v(vdd)[0] / 2
 let supply = v(vdd)[0]
 let error_mv = 0

@@ -532,8 +532,9 @@ the bottom taps after a high sample are hit.
 The fix took three attempts, each judged by the memory bench of the error
 budget (design/budget.toml, schematic, threshold from a steady input and
 after a sample at each rail) and by design/benches/memwave.sp, which saves
-the preamp inputs, outputs and latch inputs of both runs and prints their
-differences just before the clamps open and at the strobe.
+the preamp inputs, outputs and latch inputs of a steady run and a run after
+a rail sample, and prints each run's p/n differences as the clamps start to
+open and at the strobe.
 
 1. The NMOS clamps of the sampler took a boosted gate line, p1eh, from a new
    block, ip/clampboost.sp: the bootstrap cell of the P1 and P2 switches,
