@@ -742,3 +742,56 @@ converter's four runs and the threshold bench's 180 runs take 102 minutes
 between them, and the fixture's stand-ins, which now carry their clamps, add
 eighteen devices to each threshold run. ci_time stays on the pending list.
 
+
+## Device voltages over the kit's rating
+
+The process specification (section 2, Process Control Parameters) rates the
+sg13_lv devices at a VGS of at most 1.65 V. The devvolt bench checks every MOS
+device of the one-slice fixture against it: the ladder, bias, clock generator,
+replica, input bootstrap, clamp boost, the 14 stand-ins and the slice on the
+tap set by tapindex, 282 devices in all. VIN sits at 0.35 V for the start-up
+and three conversions and then at 0.85 V for three more, stepped in 100 ps
+through the fixture's 50 ohm a quarter period after a rising CLK edge. The
+record ends after the P1 that follows the last P2. The post script flattens
+the run's netlist and prints the largest |Vgs|, |Vgd| or |Vds| of any device
+over the whole record as max_v, with the worst devices listed by terminal
+pair, signed value and time. The own row device_voltage holds max_v to
+1.65 V at fast.
+
+Runs on the schematic, `signoff sim
+signoff/caurex.toml devvolt --corner fast --samples 0 --out
+build/devvolt_fast` and the same at slow:
+
+| Corner | Speed | Tap | max_v | Worst device | Next |
+|---|---|---|---|---|---|
+| fast | 1 | 15 | 1.850 V | slice P1 bootstrap xmtop, Vgs | clamp boost xmtop, Vgs 1.768 V; input bootstrap xmtop, Vgd 1.639 V |
+| fast | 0 | 15 | 1.850 V | slice P1 bootstrap xmtop, Vgs | clamp boost xmtop, Vgs 1.795 V; input bootstrap xmtop, Vgd 1.639 V |
+| fast | 0 | 1 | 1.795 V | clamp boost xmtop, Vgs | input bootstrap xmtop, Vgd 1.640 V |
+| fast | 1 | 1 | 1.773 V | clamp boost xmtop, Vgs | input bootstrap xmtop, Vgd 1.638 V |
+| slow | 1 | 15 | 1.724 V | slice P1 bootstrap xmtop, Vgs | clamp boost xmtop, Vgs 1.592 V; input bootstrap xmtop, Vgd 1.548 V |
+| slow | 0 | 15 | 1.721 V | slice P1 bootstrap xmtop, Vgs | clamp boost xmtop, Vgs 1.632 V; input bootstrap xmtop, Vgs 1.548 V |
+| slow | 0 | 1 | 1.636 V | clamp boost xmtop, Vgs | input bootstrap xmtop, Vgd 1.548 V |
+| slow | 1 | 1 | 1.609 V | clamp boost xmtop, Vgs | input bootstrap xmtop, Vgd 1.549 V |
+
+- Every device over the rating is the boosting PMOS xmtop of a bootstrap,
+  whose gate sits on phib and whose source and bulk sit on the boosted plate.
+  The slice's P1 bootstrap on tap 15 (0.82 V) reads 1.85 V at fast and
+  1.72 V at slow, and the clamp boost reads 1.77 to 1.80 V at fast. The
+  shared input bootstrap stays just under the rating at fast (1.64 V with
+  VIN at 0.85 V).
+- The row fails at fast at all four combinations, and tap 15 also fails at
+  slow. The cause is in the bootstrap cell that all three uses share, and
+  the row keeps failing until that cell is changed.
+- Outside the bootstraps the largest reading is 1.55 V, in the clock
+  generator's first long-channel inverter of the t_d delay (xclockgen.xtd1).
+  Its output is kicked about 0.22 V above VDD by the input edge at fast.
+- A peak may fall in the first conversion after the operating point (the
+  clamp boost at speed 1 read its largest Vgs at 6.9 ns at fast), so the
+  start-up is kept in the record.
+
+Each run took 11.4 to 16.3 CPU seconds (user and system time of
+/usr/bin/time around `signoff sim` with one combination, -j 1, post
+included): 11.4 to 11.9 s at speed 1 and 15.2 to 16.3 s at speed 0, against a
+target of one CPU minute. The deck saves every node, so the binary raw file
+holds 14 to 28 MB with the PSP models' inner nodes. The post script deletes
+it once read, which leaves about 50 kB in each run folder.
