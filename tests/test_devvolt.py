@@ -17,7 +17,7 @@ from caurex.devvolt import (
 )
 
 POST = "devvolt_post.py"
-CASE_FILES = {"devvolt/run.sp": "run.sp", "devvolt/cells.spice": "cells.spice", "devvolt/record.raw": "devvolt.raw"}
+CASE_FILES = {"devvolt/run.sp": "run.sp", "devvolt/cells.spice": "cells.spice", "devvolt/record.txt": "devvolt.raw"}
 
 
 def by_name(stresses):
@@ -41,7 +41,7 @@ def test_records_match_generator(cases, tmp_path):
     folder = cases / "devvolt"
     subprocess.run([sys.executable, str(folder / "make_records.py"), str(tmp_path)], check=True, timeout=60)
     made = sorted(path.name for path in tmp_path.iterdir())
-    assert made == ["record.raw", "record_garbled.raw", "record_nomid.raw"]
+    assert made == ["record.txt", "record_garbled.txt", "record_nomid.txt"]
     match, mismatch, errors = filecmp.cmpfiles(tmp_path, folder, made, shallow=False)
     assert mismatch == [] and errors == []
 
@@ -86,7 +86,7 @@ def test_missing_include(tmp_path):
 # RECORD
 
 def test_ascii_and_binary_records_agree(cases, tmp_path):
-    names, data = read_raw(cases / "devvolt" / "record.raw")
+    names, data = read_raw(cases / "devvolt" / "record.txt")
     write_binary(tmp_path / "record.raw", names, data.tolist())
     binary_names, binary_data = read_raw(tmp_path / "record.raw")
     assert binary_names == names == ["time", "v(in)", "v(out)", "v(vdd)", "v(xtop.mid)", "i(vvdd)"]
@@ -102,7 +102,7 @@ def test_truncated_binary_record(tmp_path):
 
 def test_garbled_and_missing_records(cases, tmp_path):
     with pytest.raises(RawError, match="unreadable value"):
-        read_raw(cases / "devvolt" / "record_garbled.raw")
+        read_raw(cases / "devvolt" / "record_garbled.txt")
     with pytest.raises(RawError, match="cannot read"):
         read_raw(tmp_path / "none.raw")
 
@@ -111,7 +111,7 @@ def test_garbled_and_missing_records(cases, tmp_path):
 
 def test_stress_of_each_device(cases):
     devices = read_devices(cases / "devvolt" / "run.sp")
-    stresses = device_stress(devices, *read_raw(cases / "devvolt" / "record.raw"))
+    stresses = device_stress(devices, *read_raw(cases / "devvolt" / "record.txt"))
     # drain-source of the nested NMOS, mid - out at 2 ns; a swapped drain and source would give -1.7
     # and a gate-drain reading 1.6
     assert by_name(stresses) == {
@@ -150,7 +150,7 @@ def test_peak_time_and_pair_in_both_orders(reverse):
 def test_unmapped_node(cases):
     devices = read_devices(cases / "devvolt" / "run.sp")
     with pytest.raises(NetlistError, match="xtop.mid"):
-        device_stress(devices, *read_raw(cases / "devvolt" / "record_nomid.raw"))
+        device_stress(devices, *read_raw(cases / "devvolt" / "record_nomid.txt"))
 
 
 # POST SCRIPT
@@ -171,8 +171,8 @@ def test_post(run_post, tmp_path):
     "files",
     [
         {"devvolt/run.sp": "run.sp", "devvolt/cells.spice": "cells.spice"},
-        {**CASE_FILES, "devvolt/record_garbled.raw": "devvolt.raw"},
-        {**CASE_FILES, "devvolt/record_nomid.raw": "devvolt.raw"},
+        {**CASE_FILES, "devvolt/record_garbled.txt": "devvolt.raw"},
+        {**CASE_FILES, "devvolt/record_nomid.txt": "devvolt.raw"},
         {**CASE_FILES, "devvolt/cells_unknown.spice": "cells.spice"},
     ],
     ids=["missing", "garbled", "unmapped", "unparsed"],

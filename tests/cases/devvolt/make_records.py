@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the ASCII raw records in this folder; the netlists beside them are kept by hand.
+"""Writes the ASCII raw records in this folder, named .txt because git ignores .raw; the netlists
+beside them are kept by hand.
 
 Run as python3 tests/cases/devvolt/make_records.py [folder].
 """
@@ -33,11 +34,11 @@ def record_text(names, rows, garble=None):
 
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
-    (folder / "record.raw").write_text(record_text(NAMES, ROWS))
-    (folder / "record_garbled.raw").write_text(record_text(NAMES, ROWS, garble=1))
+    (folder / "record.txt").write_text(record_text(NAMES, ROWS))
+    (folder / "record_garbled.txt").write_text(record_text(NAMES, ROWS, garble=1))
     # the inner node xtop.mid is not saved
     keep = [0, 1, 2, 3, 5]
-    (folder / "record_nomid.raw").write_text(
+    (folder / "record_nomid.txt").write_text(
         record_text([NAMES[index] for index in keep], [[row[index] for index in keep] for row in ROWS])
     )
 
