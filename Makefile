@@ -3,7 +3,7 @@
 BUILD_RTL   := build/rtl
 ENCODER_SRC := rtl/encoder_cosim.v rtl/encoder.sv
 CONFIGS     := $(wildcard signoff/*.toml)
-BENCHES     := threshold decision preamp kickback converter power
+BENCHES     := threshold decision preamp kickback converter power devvolt
 SIM         := signoff sim signoff/caurex.toml
 BUDGET      := signoff sim design/budget.toml --schematic
 KLAYOUT     := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -68,6 +68,10 @@ converter: cosim
 
 threshold decision preamp kickback power:
 	$(SIM) $@ --corner typical --samples 0 --at speed=1
+
+# device voltages at the corner of the row, both speeds and both end taps
+devvolt:
+	$(SIM) $@ --corner fast --samples 0 --at speed=0,1 --at tapindex=1,15
 
 # MODEL AND LOGIC BENCHES
 # linearity and agreement at typical, yield at the slow corner of its row, both speeds where the row has them

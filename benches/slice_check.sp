@@ -4,7 +4,6 @@ Caurex slice check, VIN 5 mV above and below the ideal tap in turn on the slice 
 .include $ROOT/ip/clockgen.sp
 .include $ROOT/ip/bootstrap.sp
 .include $ROOT/ip/clampboost.sp
-.include $ROOT/ip/inputboost.sp
 .include $ROOT/ip/latch.sp
 .include $ROOT/ip/srlatch.sp
 .include $ROOT/ip/sampler.sp

@@ -28,7 +28,7 @@ xbias ibias speed nbiasfast pbias pbiasfast speedb vdd vss bias
 xclockgen clk done strobe strobeb p1b p2b p1e p1eb p1ebd p1s p1sb dclk vdd vss clockgen
 xreplica vcm vcm replicap replicam done strobe strobeb vdd vss latch
 xreplicasr replicap replicam replicaq vdd vss srlatch
-xinputboost p2b vcm p2h vdd vss inputboost
+xvinboot p2b vin p2h vdd vss bootstrap cbw=20u cbl=20u k=6
 xclampboost p1eb vcm p1eh vdd vss clampboost
 
 * SLICE
@@ -77,106 +77,59 @@ rload15 tap15 load15 {tapindex==15 ? 1t : 1}
 * STAND-INS OF THE OTHER 14 SLICES
 * the stand-in on the simulated slice's own tap is left floating, so VCM and the P1E lines carry the
 * top-plate clamps of one slice more than the macro does
-* each stand-in has its dummy capacitor on the tap as well, as the slices' dummy plates sit there
 xcs1 load1 top1 cap_cmim w=10u l=10u
 cpair1 top1 vss 50f
 xmclampn1 top1 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy1 load1 dummytop1 cap_cmim w=10u l=10u
-cpairdummy1 dummytop1 vss 50f
-xmclampdummy1 dummytop1 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs2 load2 top2 cap_cmim w=10u l=10u
 cpair2 top2 vss 50f
 xmclampn2 top2 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy2 load2 dummytop2 cap_cmim w=10u l=10u
-cpairdummy2 dummytop2 vss 50f
-xmclampdummy2 dummytop2 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs3 load3 top3 cap_cmim w=10u l=10u
 cpair3 top3 vss 50f
 xmclampn3 top3 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy3 load3 dummytop3 cap_cmim w=10u l=10u
-cpairdummy3 dummytop3 vss 50f
-xmclampdummy3 dummytop3 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs4 load4 top4 cap_cmim w=10u l=10u
 cpair4 top4 vss 50f
 xmclampn4 top4 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy4 load4 dummytop4 cap_cmim w=10u l=10u
-cpairdummy4 dummytop4 vss 50f
-xmclampdummy4 dummytop4 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs5 load5 top5 cap_cmim w=10u l=10u
 cpair5 top5 vss 50f
 xmclampn5 top5 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy5 load5 dummytop5 cap_cmim w=10u l=10u
-cpairdummy5 dummytop5 vss 50f
-xmclampdummy5 dummytop5 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs6 load6 top6 cap_cmim w=10u l=10u
 cpair6 top6 vss 50f
 xmclampn6 top6 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy6 load6 dummytop6 cap_cmim w=10u l=10u
-cpairdummy6 dummytop6 vss 50f
-xmclampdummy6 dummytop6 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs7 load7 top7 cap_cmim w=10u l=10u
 cpair7 top7 vss 50f
 xmclampn7 top7 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy7 load7 dummytop7 cap_cmim w=10u l=10u
-cpairdummy7 dummytop7 vss 50f
-xmclampdummy7 dummytop7 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs8 load8 top8 cap_cmim w=10u l=10u
 cpair8 top8 vss 50f
 xmclampn8 top8 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy8 load8 dummytop8 cap_cmim w=10u l=10u
-cpairdummy8 dummytop8 vss 50f
-xmclampdummy8 dummytop8 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs9 load9 top9 cap_cmim w=10u l=10u
 cpair9 top9 vss 50f
 xmclampn9 top9 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy9 load9 dummytop9 cap_cmim w=10u l=10u
-cpairdummy9 dummytop9 vss 50f
-xmclampdummy9 dummytop9 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs10 load10 top10 cap_cmim w=10u l=10u
 cpair10 top10 vss 50f
 xmclampn10 top10 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy10 load10 dummytop10 cap_cmim w=10u l=10u
-cpairdummy10 dummytop10 vss 50f
-xmclampdummy10 dummytop10 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs11 load11 top11 cap_cmim w=10u l=10u
 cpair11 top11 vss 50f
 xmclampn11 top11 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy11 load11 dummytop11 cap_cmim w=10u l=10u
-cpairdummy11 dummytop11 vss 50f
-xmclampdummy11 dummytop11 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs12 load12 top12 cap_cmim w=10u l=10u
 cpair12 top12 vss 50f
 xmclampn12 top12 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy12 load12 dummytop12 cap_cmim w=10u l=10u
-cpairdummy12 dummytop12 vss 50f
-xmclampdummy12 dummytop12 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs13 load13 top13 cap_cmim w=10u l=10u
 cpair13 top13 vss 50f
 xmclampn13 top13 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy13 load13 dummytop13 cap_cmim w=10u l=10u
-cpairdummy13 dummytop13 vss 50f
-xmclampdummy13 dummytop13 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs14 load14 top14 cap_cmim w=10u l=10u
 cpair14 top14 vss 50f
 xmclampn14 top14 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy14 load14 dummytop14 cap_cmim w=10u l=10u
-cpairdummy14 dummytop14 vss 50f
-xmclampdummy14 dummytop14 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcs15 load15 top15 cap_cmim w=10u l=10u
 cpair15 top15 vss 50f
 xmclampn15 top15 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcsdummy15 load15 dummytop15 cap_cmim w=10u l=10u
-cpairdummy15 dummytop15 vss 50f
-xmclampdummy15 dummytop15 p1eh vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * the stand-ins' top plates float at DC, so they start at VCM like the slice's own
 .ic v(top1)=0.7 v(top2)=0.7 v(top3)=0.7 v(top4)=0.7 v(top5)=0.7 v(top6)=0.7 v(top7)=0.7 v(top8)=0.7
 + v(top9)=0.7 v(top10)=0.7 v(top11)=0.7 v(top12)=0.7 v(top13)=0.7 v(top14)=0.7 v(top15)=0.7
-+ v(dummytop1)=0.7 v(dummytop2)=0.7 v(dummytop3)=0.7 v(dummytop4)=0.7 v(dummytop5)=0.7 v(dummytop6)=0.7 v(dummytop7)=0.7 v(dummytop8)=0.7
-+ v(dummytop9)=0.7 v(dummytop10)=0.7 v(dummytop11)=0.7 v(dummytop12)=0.7 v(dummytop13)=0.7 v(dummytop14)=0.7 v(dummytop15)=0.7
 
-* the latch-side clamps of 14 slices, each kind lumped into one device whose drain and source both
-* sit on VCM, so VCM and the P1E lines take their gate charge
+* the dummy-side clamps of the sampler and the latch-side clamps of 14 slices, each kind lumped into one
+* device whose drain and source both sit on VCM, so VCM and the P1E lines take their gate charge
+xmdummyn vcm p1eh vcm vss sg13_lv_nmos w=28u l=0.13u ng=14 as=5.44p ad=4.76p ps=37.44u pd=32.76u
 xmlatchp vcm p1ebd vcm vdd sg13_lv_pmos w=84u l=0.13u ng=28 as=14.28p ad=14.28p ps=102.9u pd=102.9u
 xmlatchn vcm p1eh vcm vss sg13_lv_nmos w=28u l=0.13u ng=28 as=4.76p ad=4.76p ps=65.52u pd=65.52u
 

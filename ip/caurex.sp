@@ -8,7 +8,9 @@ xclockgen clk done strobe strobeb p1b p2b p1e p1eb p1ebd p1s p1sb dclk vdd vss c
 * the replica sits at balance for good, so its done comes however far VIN is from any tap
 xreplica vcm vcm replicap replicam done strobe strobeb vdd vss latch
 xreplicasr replicap replicam replicaq vdd vss srlatch
-xinputboost p2b vcm p2h vdd vss inputboost
+* one bootstrap serves all 15 input switches, which share their source at VIN
+* its devices are six times the per-slice cell's, or the gate line lags by 1 ns at the slow corner
+xvinboot p2b vin p2h vdd vss bootstrap cbw=20u cbl=20u k=6
 xclampboost p1eb vcm p1eh vdd vss clampboost
 
 * SLICES

@@ -73,12 +73,16 @@ xte1 p1erawb te1 vdd vss cg_inv
 xte2 te1 p1erawdb vdd vss cg_inv
 xp1raw p1erawb p1erawdb p1raw vdd vss cg_nand2
 
-* NON-OVERLAP
+* P1 AND P2 ORDER
+* P1 waits for P2 to end, but P2 opens as P1 closes. The reference is already held on the top plates
+* since P1E, so a short overlap only joins the tap to VIN through two switches, which settles long
+* before the next sampling edge. A gap left both bottom plates floating while the P1 and P2 gates
+* switched, and the kick of about 120 mV then recovered through switches on VIN and on VCM at
+* unequal rates, which left 22 mV on the latch input at the strobe at the slow corner (design notes).
 xp1rawb p1raw p1rawb vdd vss cg_inv
 xx1 p1rawb x2late x1 vdd vss cg_nor2
-xx2 p1raw x1late x2 vdd vss cg_nor2
+xx2 p1raw x2 vdd vss cg_inv wn=0.5u wp=1u
 xx1d1 x1 x1d vdd vss cg_inv
-xx1d2 x1d x1late vdd vss cg_inv
 xx2d1 x2 x2d vdd vss cg_inv
 xx2d2 x2d x2late vdd vss cg_inv
 

@@ -11,19 +11,16 @@ xmp1n bottom tapgate tap vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 xmp1p bottom p1b tap vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * INPUT SWITCH (P2)
-* p2h is the shared boosted gate from the input boost at the top level
+* p2h is the shared boosted gate from the input bootstrap at the top level
 xmp2n bottom p2h vin vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2p bottom p2b vin vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * DUMMY SWITCHES
-* The dummy plate sits on the tap in both phases, so near the threshold its switches see the same
-* source voltage as the Cs side and the kick of the P1 release and the P2 turn-on settles alike on
-* both plates. On VCM, the P2 PMOS of the dummy conducted several times more than the Cs side's at
-* the slow corner, and the unequal recovery left 27 mV of differential kick on the preamp inputs.
-xmp1nd bottomdummy tapgate tap vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp1pd bottomdummy p1b tap vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp2nd bottomdummy p2h tap vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp2pd bottomdummy p2b tap vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the kick of P1 and P2 reaches both preamp inputs alike, so it stays common mode
+xmp1nd bottomdummy tapgate vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1pd bottomdummy p1b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp2nd bottomdummy p2h vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp2pd bottomdummy p2b vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * AUTOZERO CLAMPS (P1E)
 * After a sample at VREFP, P1 drops slice 1's top plate about 0.3 V below VCM. With its gate at VDD the

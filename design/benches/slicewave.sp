@@ -14,7 +14,7 @@ vvin vinsource 0 {0.35+tapindex*0.03125}
 .control
 save v(vdd) v(clk) v(strobe) v(p2b) v(p1e) v(p1s) v(therm)
 + v(xslice.inp) v(xslice.inm) v(xslice.outp) v(xslice.outn) v(xslice.latp) v(xslice.latn)
-+ v(vin) v(tap) v(vcm) v(xslice.xsampler.bottom) v(xslice.xsampler.bottomdummy) v(p2h) v(xslice.xsampler.tapgate) v(xinputboost.xboot.top) v(xinputboost.xboot.bot) v(xslice.xsampler.xboot.top) v(xslice.xsampler.xboot.bot)
++ v(vin) v(tap) v(vcm) v(xslice.xsampler.bottom) v(xslice.xsampler.bottomdummy) v(p2h) v(xslice.xsampler.tapgate) v(xvinboot.top) v(xvinboot.bot) v(xslice.xsampler.xboot.top) v(xslice.xsampler.xboot.bot)
 
 * THREE RUNS
 * VIN 1 mV above the tap, 1 mV below, and on it; each is read at the third strobe
@@ -76,7 +76,7 @@ while run lt 3
     let cmmv = cmnow * 1e3
     echo "lat_cm_mv = $&cmmv"
     wrdata slicewave.txt v(clk) v(strobe) v(p2b) v(p1e) v(p1s) v(therm) v(xslice.inp) v(xslice.inm) v(xslice.outp) v(xslice.outn) v(xslice.latp) v(xslice.latn)
-    wrdata slicenodes.txt v(vin) v(tap) v(vcm) v(xslice.xsampler.bottom) v(xslice.xsampler.bottomdummy) v(p2h) v(xslice.xsampler.tapgate) v(xinputboost.xboot.top) v(xinputboost.xboot.bot) v(xslice.xsampler.xboot.top) v(xslice.xsampler.xboot.bot)
+    wrdata slicenodes.txt v(vin) v(tap) v(vcm) v(xslice.xsampler.bottom) v(xslice.xsampler.bottomdummy) v(p2h) v(xslice.xsampler.tapgate) v(xvinboot.top) v(xvinboot.bot) v(xslice.xsampler.xboot.top) v(xslice.xsampler.xboot.bot)
   end
   let run = run + 1
 end
