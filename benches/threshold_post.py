@@ -20,7 +20,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Slice threshold from the bisection log of the slice bench")
     parser.add_argument("--tap-index", type=int, required=True, help="slice index k, ideal tap 0.35 V + k LSB")
     parser.add_argument("--tap-volts", type=float, help="simulated tap voltage, else the log's tap_volts line")
-    parser.add_argument("--min-steps", type=int, default=6)
+    parser.add_argument("--cell-mv", type=float, default=20.0 / 64,
+                        help="cell of the search grid; the final bracket may be no wider")
     parser.add_argument("--file", default="run.log")
     args = parser.parse_args(argv)
 
@@ -30,7 +31,9 @@ def main(argv=None) -> int:
         if not path.is_file():
             raise ValueError(f"{path}: no such log")
         lines = path.read_text(errors="replace").splitlines()
-        threshold = threshold_from_bisection(parse_bisect_lines(lines, str(path)), min_steps=args.min_steps)
+        # VIN is printed to six digits, which widens a one-cell bracket by up to 1 uV
+        steps = parse_bisect_lines(lines, str(path))
+        threshold = threshold_from_bisection(steps, min_steps=2, max_bracket=args.cell_mv * 1e-3 + 1.5e-6)
 
         # A tap more than half an LSB away from its ideal value means a wrong --tap-index.
         tap = args.tap_volts if args.tap_volts is not None else parse_tap_volts(lines, str(path))

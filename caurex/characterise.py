@@ -226,16 +226,22 @@ class SliceFigures:
         return (self.decision_1mv - self.decision_10mv) / math.log(10.0)
 
 
-def bracket(steps, source: str) -> float:
+# widest final bracket of each search: the steady one cuts 20 mV into 64 cells and the rail ones
+# 24 mV into 128, and VIN is printed to six digits, which widens a bracket by up to 1 uV
+STEADY_CELL = 0.02 / 64
+RAIL_CELL = 0.024 / 128
+PRINT_SLACK = 1.5e-6
+
+
+def bracket(steps, source: str, max_bracket: float | None = None) -> float:
     """Midpoint of the highest input decided 0 and the lowest decided 1."""
     try:
-        return threshold_from_bisection(steps, min_steps=1).volts
+        return threshold_from_bisection(steps, min_steps=1, max_bracket=max_bracket).volts
     except BisectError as problem:
         raise CharacteriseError(f"{source}: {problem}") from None
 
 
-def parse_slice(lines, tap_index: int, source: str = "<log>", searches: int = 3, decisions: bool = True,
-                min_steps: int = 6) -> SliceFigures:
+def parse_slice(lines, tap_index: int, source: str = "<log>", searches: int = 3, decisions: bool = True) -> SliceFigures:
     taps = [values[0] for values in tagged([line.replace("=", " ") for line in lines], "tap_volts", 1, source)]
     if len(taps) != 1:
         raise CharacteriseError(f"{source}: {len(taps)} tap_volts lines, 1 expected")
@@ -244,10 +250,10 @@ def parse_slice(lines, tap_index: int, source: str = "<log>", searches: int = 3,
         if search not in steps or decision not in (0.0, 1.0):
             raise CharacteriseError(f"{source}: bad bisect line for search {search}")
         steps[int(search)].append((vin, int(decision)))
-    for search, found in steps.items():
-        if len(found) < min_steps:
-            raise CharacteriseError(f"{source}: search {search} has {len(found)} steps, {min_steps} expected")
-    thresholds = [bracket(steps[search], f"{source} search {search}") for search in range(searches)]
+    thresholds = [
+        bracket(steps[search], f"{source} search {search}", (RAIL_CELL if search else STEADY_CELL) + PRINT_SLACK)
+        for search in range(searches)
+    ]
     if searches == 1:
         thresholds += [None, None]
 

@@ -72,8 +72,13 @@ def parse_tap_volts(lines: Iterable[str], source: str = "<log>") -> float | None
     return values.pop() if values else None
 
 
-def threshold_from_bisection(steps: Iterable[tuple[float, int]], min_steps: int) -> Threshold:
-    """Threshold as the midpoint of the highest vin decided 0 and the lowest vin decided 1."""
+def threshold_from_bisection(steps: Iterable[tuple[float, int]], min_steps: int = 1,
+                             max_bracket: float | None = None) -> Threshold:
+    """Threshold as the midpoint of the highest vin decided 0 and the lowest vin decided 1.
+
+    A search whose step count depends on where the threshold lies is judged by its final bracket,
+    which must then be at most max_bracket volts wide.
+    """
     steps = list(steps)
     if len(steps) < min_steps:
         raise BisectError(f"bisection log has {len(steps)} step(s), {min_steps} expected")
@@ -90,6 +95,9 @@ def threshold_from_bisection(steps: Iterable[tuple[float, int]], min_steps: int)
     low, high = max(zeros), min(ones)
     if high <= low:
         raise BisectError(f"inconsistent log: decided 1 at {high!r} V but 0 at {low!r} V")
+    if max_bracket is not None and high - low > max_bracket:
+        raise BisectError(f"search ended with a bracket of {(high - low) * 1e3:.4f} mV, "
+                          f"{max_bracket * 1e3:.4f} mV at most")
     return Threshold(volts=(low + high) / 2.0, low=low, high=high, steps=len(steps))
 
 

@@ -1,18 +1,22 @@
 import math
+import shutil
 
 import numpy as np
 import pytest
 
 from caurex.characterise import (
+    DECKS,
     CharacteriseError,
     Characterisation,
     NoiseFigures,
     SliceFigures,
     bracket,
+    compose,
     mismatch_header,
     parse_ladder,
     parse_noise,
     parse_slice,
+    run_deck,
 )
 
 HEADER = """* slow speed=1
@@ -186,3 +190,43 @@ def test_table_without_memory_holds_it_at_zero():
     result.slices[8] = SliceFigures(8, ladder[8], ladder[8], ladder[8] + 1e-3, ladder[8], 7e-10, 5e-10)
     with pytest.raises(CharacteriseError, match="some characterised taps only"):
         result.slice_table()
+
+
+# READ EDGE OF THE CHARACTERISATION DECK
+
+def standin_slice(cases, tmp_path, searches, decisions):
+    """Figures that the model's slice deck finds on a stand-in slice with a known threshold at each edge."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH, so the characterisation deck cannot be run"
+    standin = cases / "model" / "slice_standin.sp"
+    deck = compose("stand-in slice", standin, standin, (DECKS / "slice.sp").read_text(),
+                   params=[("csparam", "tapguess", "0.6"), ("csparam", "searches", searches),
+                           ("csparam", "decisions", decisions)])
+    deck = deck.replace(f".include {standin}\n", "", 1)
+    lines = run_deck(tmp_path, "slice", deck)
+    runs = [sum(line.startswith(f"bisect {search} ") for line in lines) for search in range(searches)]
+    return parse_slice(lines, 8, str(tmp_path / "slice.log"), searches=searches, decisions=bool(decisions)), runs
+
+
+def test_mismatch_draw_reads_the_second_edge(cases, tmp_path):
+    figures, runs = standin_slice(cases, tmp_path, 1, 0)
+    assert abs(figures.steady - 0.6011) < 0.32e-3
+    assert runs == [4]
+    assert figures.tap == pytest.approx(0.6)
+    assert math.isnan(figures.decision_1mv)
+
+
+def test_steady_search_with_decisions_reads_the_third_edge(cases, tmp_path):
+    figures, runs = standin_slice(cases, tmp_path, 1, 1)
+    assert abs(figures.steady - 0.5967) < 0.32e-3
+    assert not figures.memory_characterised
+    assert 0.1e-9 < figures.decision_1mv < 0.5e-9
+
+
+def test_rail_searches_read_the_third_edge(cases, tmp_path):
+    figures, runs = standin_slice(cases, tmp_path, 3, 1)
+    assert abs(figures.steady - 0.5967) < 0.32e-3
+    assert abs(figures.after_low - 0.5967) < 0.25e-3
+    assert abs(figures.after_high - 0.5967) < 0.25e-3
+    assert runs[1:] == [7, 7]
+    assert 0.1e-9 < figures.decision_1mv < 0.5e-9

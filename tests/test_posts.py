@@ -123,6 +123,19 @@ def test_threshold_post_good(run_post, generator):
     assert result["offset_mv"] == pytest.approx((generator.TRUE_THRESHOLD - generator.TAP_VOLTS) * 1e3, abs=resolution * 1e3)
 
 
+def test_threshold_post_short_search_with_one_cell(run_post):
+    bisection = run_post(THRESHOLD, {"bisect_good.txt": "run.log"}, "--tap-index", "5")
+    prior = run_post(THRESHOLD, {"bisect_prior.txt": "run.log"}, "--tap-index", "5")
+    assert bisection.returncode == 0 and prior.returncode == 0, bisection.stderr + prior.stderr
+    assert figures(prior.stdout) == figures(bisection.stdout)
+
+
+def test_threshold_post_wider_cell_passes_a_short_log(run_post):
+    done = run_post(THRESHOLD, {"bisect_short.txt": "run.log"}, "--tap-index", "5", "--cell-mv", "1.25")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["threshold_v"] == pytest.approx((0.50625 + 0.5075) / 2, abs=1e-9)
+
+
 def test_threshold_post_tap_argument_wins(run_post):
     done = run_post(THRESHOLD, {"bisect_good.txt": "run.log"}, "--tap-index", "5", "--tap-volts", "0.50625")
     assert done.returncode == 0, done.stderr
@@ -146,7 +159,7 @@ def test_threshold_post_without_signoff_dir(run_post):
 @pytest.mark.parametrize(
     "case, message",
     [
-        ("bisect_short.txt", "4 step(s), 6 expected"),
+        ("bisect_short.txt", "bracket of 1.2500 mV, 0.3140 mV at most"),
         ("bisect_garbled.txt", "bad bisect line 'bisect 0.5 high'"),
         ("bisect_inconsistent.txt", "inconsistent"),
         ("bisect_unbracketed.txt", "no bracket"),

@@ -1,3 +1,8 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from caurex.threshold import (
@@ -128,3 +133,65 @@ def test_worst_slice_bad_input():
         worst_threshold_error([], [])
     with pytest.raises(ValueError):
         worst_threshold_error([float("nan")], [0.5])
+
+
+def test_bracket_limit():
+    assert threshold_from_bisection(STEPS, max_bracket=0.0016).bracket == pytest.approx(0.0015625)
+    with pytest.raises(BisectError, match="bracket of 1.5625 mV"):
+        threshold_from_bisection(STEPS, max_bracket=0.0015)
+    with pytest.raises(BisectError, match="bracket"):
+        threshold_from_bisection(STEPS[:4], max_bracket=0.0016)
+
+
+# SEARCH OF THE THRESHOLD DECK
+
+ROOT = Path(__file__).resolve().parent.parent
+IDEAL = 0.35 + 8 * 0.03125
+CELL = 0.02 / 64
+
+
+def run_threshold_deck(tmp_path, threshold):
+    """The threshold bench's search on a stand-in slice whose THERM is VIN against threshold."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH, so the threshold deck cannot be run"
+    lines = (ROOT / "benches" / "threshold.sp").read_text().splitlines()
+    standin = (ROOT / "tests" / "cases" / "threshold_standin.sp").read_text().replace("THRESHOLD", repr(threshold))
+    deck = [lines[0], standin] + [line for line in lines[1:] if not line.startswith(".include")]
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    return done.returncode, done.stdout.splitlines()
+
+
+@pytest.mark.parametrize("error_mv, most_runs", [(0.8, 4), (-0.45, 5), (2.9, 6), (-6.2, 10), (9.5, 14)])
+def test_search_finds_the_bisection_cell(tmp_path, error_mv, most_runs):
+    true = IDEAL + error_mv * 1e-3
+    code, lines = run_threshold_deck(tmp_path, true)
+    assert code == 0, "\n".join(lines[-5:])
+    steps = parse_bisect_lines(lines)
+    result = threshold_from_bisection(steps, min_steps=2, max_bracket=CELL + 1.5e-6)
+    assert len(steps) <= most_runs
+
+    # every VIN is a cell edge, and the bracket is the cell that holds the threshold
+    for vin, _ in steps:
+        edge = (vin - (IDEAL - 0.01)) / CELL
+        assert abs(edge - round(edge)) < 0.01
+    below = math.floor((true - (IDEAL - 0.01)) / CELL)
+    assert result.low == pytest.approx(IDEAL - 0.01 + below * CELL, abs=1e-6)
+    assert result.high == pytest.approx(IDEAL - 0.01 + (below + 1) * CELL, abs=1e-6)
+    assert parse_tap_volts(lines) == pytest.approx(0.6)
+
+
+def test_search_near_the_tap_is_shorter_than_bisection(tmp_path):
+    counts = []
+    for error_mv in (-0.7, 0.3, 1.1, 1.9):
+        code, lines = run_threshold_deck(tmp_path, IDEAL + error_mv * 1e-3)
+        assert code == 0
+        counts.append(len(parse_bisect_lines(lines)))
+    assert max(counts) <= 5 and sum(counts) <= 4.5 * len(counts)
+
+
+@pytest.mark.parametrize("error_mv", [10.5, -12.0])
+def test_search_outside_the_span_fails(tmp_path, error_mv):
+    code, lines = run_threshold_deck(tmp_path, IDEAL + error_mv * 1e-3)
+    assert code != 0
+    assert any("no threshold within 10 mV" in line for line in lines)

@@ -25,31 +25,78 @@ save v(therm) v(strobe) v(tap)
 * A steady search without decision runs (mismatch draws) reads the second edge's decision, as the
 * threshold bench does. A characterisation without the rail searches still reads the third, so its
 * offsets are those of the full characterisation.
-* The steady search spans 20 mV about the tap in 6 steps, the others 24 mV about the steady
-* threshold in 7 steps, which leaves brackets of 0.3 and 0.2 mV. At the slow corner a sample at
-* VREFP moves the threshold of slice 1 by about 6 mV.
+* Each search cuts its span into cells and decides at one cell edge a run, from a fresh start. The
+* steady search spans 20 mV about the tap in 64 cells and takes as its next edge the one that halves
+* what is left of a logistic prior, 0.5 mV above the tap with a scale of 1.2 mV, as the threshold
+* bench does, which brackets a slice near its tap in about 4.4 runs rather than 6. The rail searches
+* span 24 mV about the steady threshold in 128 cells and bisect, since a sample at VREFP moves the
+* threshold of slice 1 by about 6 mV at the slow corner. Brackets of 0.3 and 0.2 mV are left, and
+* every VIN is computed exactly as a plain bisection computes it.
 let tread = 2.5 * clockperiod + 2e-9
 if searches lt 3 and decisions eq 0
   let tread = 1.5 * clockperiod + 2e-9
 end
 let tdelay = 2 * clockperiod
 let tend = tdelay + 50e-12
+let center = 0.5e-3
+let scale = 1.2e-3
 let search = 0
 while search lt searches
   if search eq 0
-    let low = tapguess - 0.01
-    let high = tapguess + 0.01
-    let steps = 6
+    let span = 0.02
+    let middlevin = tapguess
+    let cells = 64
   else
-    let low = steady - 0.012
-    let high = steady + 0.012
-    let steps = 7
+    let span = 0.024
+    let middlevin = steady
+    let cells = 128
   end
+  let low = middlevin - span / 2
+  let high = middlevin + span / 2
+  let below = 0
+  let above = cells
+  let lowvin = low
+  let highvin = high
   let ones = 0
   let zeros = 0
   let step = 0
-  while step lt steps
-    let vin = (low + high) / 2
+  while above - below gt 1
+
+    * next cell edge
+    let index = (below + above) / 2
+    if search eq 0
+      let lowmass = 1 / (1 + exp(-((below / cells - 0.5) * span - center) / scale))
+      let highmass = 1 / (1 + exp(-((above / cells - 0.5) * span - center) / scale))
+      let middle = (lowmass + highmass) / 2
+      let target = center + scale * ln(middle / (1 - middle))
+      let index = floor((target / span + 0.5) * cells + 0.5)
+      if index le below
+        let index = below + 1
+      end
+      if index ge above
+        let index = above - 1
+      end
+    end
+
+    * its VIN by halving from the span ends
+    let left = low
+    let right = high
+    let leftindex = 0
+    let rightindex = cells
+    let vin = (left + right) / 2
+    let midindex = cells / 2
+    while midindex ne index
+      if index lt midindex
+        let right = vin
+        let rightindex = midindex
+      else
+        let left = vin
+        let leftindex = midindex
+      end
+      let vin = (left + right) / 2
+      let midindex = (leftindex + rightindex) / 2
+    end
+
     let rail = 0
     if search eq 1
       let rail = 0.35 - vin
@@ -72,10 +119,12 @@ while search lt searches
     let decision = v(therm)[length(time) - 1] gt 0.5 * supply
     echo "bisect $&search $&vin $&decision"
     if decision
-      let high = vin
+      let above = index
+      let highvin = vin
       let ones = ones + 1
     else
-      let low = vin
+      let below = index
+      let lowvin = vin
       let zeros = zeros + 1
     end
     destroy all
@@ -86,7 +135,7 @@ while search lt searches
     quit 1
   end
   if search eq 0
-    let steady = (low + high) / 2
+    let steady = (lowvin + highvin) / 2
   end
   let search = search + 1
 end

@@ -139,6 +139,21 @@ def bisect_lines(steps):
     return lines
 
 
+def bisection_vin(index):
+    """VIN at a cell edge as the bisection reaches it, halving and printing on the way."""
+    low, high = BISECT_LOW, BISECT_HIGH
+    left, right = 0, 2**BISECT_STEPS
+    while True:
+        middle = (left + right) // 2
+        vin = float(f"{(low + high) / 2:g}")
+        if middle == index:
+            return vin
+        if index < middle:
+            high, right = vin, middle
+        else:
+            low, left = vin, middle
+
+
 def log_text(bisect):
     head = [
         "",
@@ -172,6 +187,15 @@ def write_bisect_cases(folder):
 
     unbracketed = [f"bisect {BISECT_HIGH - 0.001 * n:g} 1" for n in range(BISECT_STEPS)]
     (folder / "bisect_unbracketed.txt").write_text(log_text(unbracketed))
+
+    # A search that brackets the same cell in four runs, as the bench's search with a prior does.
+    cell = (BISECT_HIGH - BISECT_LOW) / 2**BISECT_STEPS
+    below = math.floor((TRUE_THRESHOLD - BISECT_LOW) / cell)
+    prior = []
+    for index in (below - 1, below + 2, below + 1, below):
+        vin = bisection_vin(index)
+        prior.append(f"bisect {vin:g} {1 if vin > TRUE_THRESHOLD else 0}")
+    (folder / "bisect_prior.txt").write_text(log_text(prior))
 
 
 def write_ramp_case(folder):
