@@ -472,8 +472,9 @@ The model takes its parameters from the transistors inside each model bench
 - the ladder's operating point with the references behind their 20 ohm
   sources, which gives every tap, with the ends moved inward by 7.9 to 9.3 mV;
 - at taps 1, 8 and 15, the slice threshold with VIN held and the decision
-  time at 1 and 10 mV, which gives the latch time constant, each by
-  bisection from a fresh start with the whole clock running. The agreement
+  time at 1 and 10 mV, which gives the latch time constant, each run from a
+  fresh start with the whole clock running (the threshold searches are
+  described under CI time of the threshold searches). The agreement
   bench, whose sine moves far between samples, also finds the threshold
   after a sample at VREFN and after one at VREFP (the memory term). The
   linearity and yield benches leave those two searches out, since a clocked
@@ -742,3 +743,89 @@ converter's four runs and the threshold bench's 180 runs take 102 minutes
 between them, and the fixture's stand-ins, which now carry their clamps, add
 eighteen devices to each threshold run. ci_time stays on the pending list.
 
+
+## CI time of the threshold searches
+
+Every threshold in CI is found by a search on VIN in which each run starts
+afresh from its own operating point and decides at one VIN: the threshold
+bench (180 runs), the steady search of each characterised slice in the model
+benches, and the yield bench's 20 mismatch draws. A run's decision therefore
+depends on its own VIN alone, and any search that brackets the same grid cell
+returns the same threshold. A plain bisection over 20 mV in 64 cells of
+0.3125 mV takes 6 runs whatever the slice does, although the thresholds lie
+within a few cells of the tap.
+
+- The threshold bench and the steady search of the characterisation now cut
+  the same span into the same 64 cells, and take as the next VIN the cell
+  edge that halves what is left of a logistic prior, 0.5 mV above the tap
+  with a scale of 1.2 mV (the schematic's offsets are 0.5 to 1.7 mV and its
+  sigmas 0.8 to 1.5 mV). For thresholds spread like the schematic's this
+  takes 4.1 to 4.7 runs on average. A threshold at the far end of the span
+  takes up to 14 runs, and one outside it still fails the run.
+- Each VIN is computed by halving from the span ends, exactly as the
+  bisection computes it, so the printed VIN of a cell edge and the reported
+  threshold are the same numbers to the last digit.
+- The rail searches of the agreement bench keep their plain bisection
+  (7 runs over 24 mV), since a sample at VREFP can move a threshold by 6 mV.
+- A search's step count now depends on the slice, so threshold_post.py and
+  the characterisation judge the final bracket instead (at most one cell, plus
+  1.5 uV for the six digits that VIN is printed with). tests/ run both decks
+  on stand-in slices with known thresholds, and check the cell found, the run
+  count, a threshold outside the span, and which CLK edge each search reads.
+
+The runs below were made with `signoff sim` on one thread each, two at a
+time, from a copy of the tree before the change and from the tree after it,
+with the same fixed seeds (run folders build/base_* and build/cut_*, not
+kept in git). CPU is user plus system time of /usr/bin/time around the
+whole `signoff sim`.
+
+| Bench (schematic) | Corner | Speed | Runs | CPU before (s) | CPU after (s) | Searches before / after | Figures |
+|---|---|---|---|---|---|---|---|
+| threshold, 3 mismatch samples | typical | 1 | 3 | 56.1 | 32.7 | 6 / 4 runs | error_mv 0.4690, 0.7815, 0.1565 both |
+| threshold, 3 mismatch samples | typical | 0 | 3 | 54.7 | 41.2 | 6 / 4 runs | 0.4690, 0.4690, -0.4685 both |
+| threshold, 3 mismatch samples | slow | 1 | 3 | 49.5 | 32.9 | 6 / 4 runs | 0.1565, 1.0940, 0.7815 both |
+| threshold, 3 mismatch samples | slow | 0 | 3 | 56.7 | 38.9 | 6 / 4 runs | 0.1565, 0.4690, -0.7810 both |
+| threshold, 3 mismatch samples | fast | 1 | 3 | 48.5 | 37.3 | 6 / 4 runs | 0.4690, 0.4690, 0.1565 both |
+| threshold, 3 mismatch samples | fast | 0 | 3 | 65.7 | 37.0 | 6 / 4 runs | 0.7815, 0.7815, -0.4685 both |
+| linearity | typical | 1 | 1 | 118.3 | 91.6 | 6 / 4 runs a tap | all 13 printed figures equal (dnl 0.0154, inl 0.0096 LSB) |
+| linearity | typical | 0 | 1 | 167.9 | 120.6 | 6 / 4 runs a tap | all 13 equal |
+| linearity | slow | 1 | 1 | 111.0 | 88.8 | 6 / 4 runs a tap | all 13 equal (dnl 0.0269, inl 0.0426 LSB) |
+| linearity | slow | 0 | 1 | 146.4 | 115.4 | 6 / 4 runs a tap | all 13 equal |
+| linearity | fast | 1 | 1 | 118.3 | 94.8 | 6 / 4 runs a tap | all 13 equal |
+| linearity | fast | 0 | 1 | 155.4 | 117.8 | 6 / 4 runs a tap | all 13 equal |
+| yield | slow | 1 | 1 | 424.4 | 329.0 | 6 / 4 or 5 runs a draw | all 16 equal (offset sigma 1.275 mV, yield 100.0 %) |
+| agreement's slice deck, tap 1 (rail searches and decision runs included) | typical | 1 | 1 | 92.0 | 85.3 | 6 / 4 steady, 7 / 7 rail | offset 0.4695 mV, memory terms 0.0940 mV, decision 0.6923 and 0.5991 ns, both |
+| agreement's slice deck, tap 8 | typical | 1 | 1 | 86.6 | 86.6 | 6 / 4 steady, 7 / 7 rail | offset 0.7875 mV, memory terms 0.0935 mV, decision 0.6931 and 0.5990 ns, both |
+
+Every search of these runs ended in the cell that the bisection had found,
+and every VIN that both searches tried was decided alike. Scaled to the last
+landing's CPU by bench, the threshold bench saves about 34 % of its 46.3
+minutes (16 minutes), the linearity bench and its ladder_segment fault 23 %
+of 22.2 minutes (5 minutes), the yield bench 22 % of 15.0 minutes (3 minutes)
+and the agreement bench well under a minute (two runs of 20 in each slice
+deck, about 7 s, which is within the 10 to 15 % by which timings scatter
+here), about 24 CPU minutes in all.
+This is an estimate from single runs. The speed 0 yield run and the whole
+agreement bench were not run before and after, and a whole CI run has not
+been made with the change. Mismatch samples far from the tap take more than
+4 runs (5 of the 20 yield draws took 5), so the threshold bench's 180 runs
+will save somewhat less than these 18 did.
+
+Tried and dropped:
+
+- Reading the characterisation's steady search at the second rising CLK edge,
+  as the threshold bench and the mismatch draws do, and not at the third. It
+  cut the linearity bench by 17 to 22 % with every figure unchanged at
+  typical and fast (speed 1), but at slow (speed 1) slice 1 read 0.39056 V at the second
+  edge against 0.38962 V at the third, three cells apart, and its decision run
+  then missed its toggle. The third edge stays.
+- A largest time step of 800 ps at speed 0 in the threshold deck: 26 % fewer
+  time points and 11 % fewer Newton iterations on one search run at typical,
+  but no less CPU, since the points it removes lie in quiet phases and take one
+  iteration each.
+- A higher Newton iteration limit a time point (itl4 = 40): the same 114
+  rejected points of 429 on one search run at typical (speed 1), since they are rejected for
+  truncation error and not for want of convergence.
+- The decision bench's search (7 runs over 50 mV) was left as it is. The
+  bench takes 2.2 CPU minutes in CI, and the same prior over its wider span
+  would take up to 33 runs for a threshold at a span end.
