@@ -809,7 +809,10 @@ This is an estimate from single runs. The speed 0 yield run and the whole
 agreement bench were not run before and after, and a whole CI run has not
 been made with the change. Mismatch samples far from the tap take more than
 4 runs (5 of the 20 yield draws took 5), so the threshold bench's 180 runs
-will save somewhat less than these 18 did.
+will save somewhat less than these 18 did. The ladder_segment fault is still
+caught: with its patch on a copy of the tree, the linearity bench at slow
+(speed 1) gave a DNL of 0.7706 LSB against the limit of 0.5 LSB, in 91 s of
+CPU, the same as the good ladder's run.
 
 Tried and dropped:
 
