@@ -6,8 +6,9 @@ Caurex ladder-tap kickback at the reference sampling edge, input alternating rai
 .option rshunt=1e9
 
 * CLOCK AND INPUT
-* the row holds 160 MS/s only, so the period is fixed here
-.param period=6.25n
+* the row runs at 160 MS/s; design runs at 40 MS/s set fclk_mhz (and speed = 0) with --at
+.param fclk_mhz=160
+.param period={1u/fclk_mhz}
 .param tstop={7*period}
 
 * SUPPLIES AND REFERENCES

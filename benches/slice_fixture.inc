@@ -21,7 +21,7 @@ rclk clkgen clk 50
 rvin vinsource vin 50
 
 * REFERENCE AND BIAS
-xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
+xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vcm speed speedb vdd vss ladder
 xbias ibias speed nbiasfast pbias pbiasfast speedb vdd vss bias
 
 * CLOCKS
@@ -134,21 +134,21 @@ xmlatchp vcm p1ebd vcm vdd sg13_lv_pmos w=84u l=0.13u ng=28 as=14.28p ad=14.28p 
 xmlatchn vcm p1eh vcm vss sg13_lv_nmos w=28u l=0.13u ng=28 as=4.76p ad=4.76p ps=65.52u pd=65.52u
 
 * LINE LOADS OF THE OTHER 14 SLICES
-* each clock line gets the wire of the full row (80 fF) and 14/15 of the gate load of 15 slices;
+* each clock line gets the wire of the full row (127 fF) and 14/15 of the gate load of 15 slices;
 * the P1E lines carry the stand-ins' clamps, so only their wire is added, and p1eb stays next to the
 * clock generator
-cp1b p1b vss {80f+137.6f*14/15}
-cp2b p2b vss {80f+45.4f*14/15}
-cp2h p2h vss {80f+52.8f*14/15}
-cp1ebd p1ebd vss 80f
-cp1eh p1eh vss 80f
-cp1s p1s vss {80f+26.4f*14/15}
-cp1sb p1sb vss {80f+64.5f*14/15}
-cstrobe strobe vss {80f+142.0f*14/15}
-cstrobeb strobeb vss {80f+84.8f*14/15}
+cp1b p1b vss {127f+137.6f*14/15}
+cp2b p2b vss {127f+45.4f*14/15}
+cp2h p2h vss {127f+52.8f*14/15}
+cp1ebd p1ebd vss 127f
+cp1eh p1eh vss 127f
+cp1s p1s vss {127f+26.4f*14/15}
+cp1sb p1sb vss {127f+64.5f*14/15}
+cstrobe strobe vss {127f+142.0f*14/15}
+cstrobeb strobeb vss {127f+84.8f*14/15}
 cdone done vss 10f
-cvin vin vss 80f
-cvcm vcm vss 80f
+cvin vin vss 127f
+cvcm vcm vss 127f
 ctap1 tap1 vss 20f
 ctap2 tap2 vss 20f
 ctap3 tap3 vss 20f

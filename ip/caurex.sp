@@ -1,6 +1,6 @@
 .subckt caurex vin vrefp vrefn vcm ibias clk speed therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 dclk vdd vss
 * REFERENCE AND BIAS
-xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vss ladder
+xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vcm speed speedb vdd vss ladder
 xbias ibias speed nbiasfast pbias pbiasfast speedb vdd vss bias
 
 * CLOCKS
@@ -31,18 +31,18 @@ xslice14 vin tap14 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbia
 xslice15 vin tap15 vcm p1b p2h p2b p1eh p1ebd p1s p1sb strobe strobeb ibias nbiasfast pbias pbiasfast speedb therm15 vdd vss slice
 
 * WIRE LOADS
-* estimated for lines that run along 15 slices at a 25 um pitch, about 0.2 fF/um
-cwirevin vin vss 80f
-cwirevcm vcm vss 80f
-cwirep2h p2h vss 80f
-cwirestrobe strobe vss 80f
-cwirestrobeb strobeb vss 80f
-cwirep1b p1b vss 80f
-cwirep2b p2b vss 80f
-cwirep1ebd p1ebd vss 80f
-cwirep1eh p1eh vss 80f
-cwirep1s p1s vss 80f
-cwirep1sb p1sb vss 80f
+* lines that run along 15 slices at the drawn 42.2 um pitch, about 0.2 fF/um
+cwirevin vin vss 127f
+cwirevcm vcm vss 127f
+cwirep2h p2h vss 127f
+cwirestrobe strobe vss 127f
+cwirestrobeb strobeb vss 127f
+cwirep1b p1b vss 127f
+cwirep2b p2b vss 127f
+cwirep1ebd p1ebd vss 127f
+cwirep1eh p1eh vss 127f
+cwirep1s p1s vss 127f
+cwirep1sb p1sb vss 127f
 cwiredone done vss 10f
 * the reference pins reach the ladder ends over about 100 um each
 cwirevrefp vrefp vss 20f

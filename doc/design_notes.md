@@ -742,3 +742,186 @@ converter's four runs and the threshold bench's 180 runs take 102 minutes
 between them, and the fixture's stand-ins, which now carry their clamps, add
 eighteen devices to each threshold run. ci_time stays on the pending list.
 
+## Ladder current at 40 MS/s
+
+At 40 MS/s the plan's power budget left 0.062 mW of reserve (power bench,
+typical, schematic, 1.138 mW of 1.2), and the top-level wire estimates
+still assumed a 25 um slice pitch. The drawn slice is 42.2 um wide, so each
+line that runs along the 15 slices carries about 127 fF (0.2 fF/um), not
+80 fF. Both ip/caurex.sp and the slice fixture now use 127 fF for VIN, VCM
+and the nine clock lines, which costs about 0.02 mW at 40 MS/s and 0.09 mW at
+160 MS/s. The preamp current is fixed by the specification, so the ladder's
+0.245 mW at SPEED = 0 was the lever.
+
+The ladder is now two strings between the same reference pins:
+
+- a tap string of 16 segments of about 150 ohm (4.5 um x 2.33 um, 10.5 um2),
+  on at both speeds, 2.4 kohm with its end devices;
+- a fast string of 16 segments of about 75 ohm (8 um x 2.04 um, 16.3 um2),
+  switched in at SPEED = 1 by a 400 um NMOS at VREFN and a 600 um PMOS at
+  VREFP, so the two strings make 0.8 kohm at 160 MS/s;
+- the fast string is tied to tap 8 without a switch and to taps 1 to 3 and
+  13 to 15 through 24 um NMOS and 48 um PMOS switches. At SPEED = 0 it hangs
+  from tap 8 alone and carries no current;
+- the tap string's ends pass through MOS that stay on (200 um NMOS with its
+  gate at VDD, 300 um PMOS with its gate at VSS), half the width of the fast
+  string's end switches, because that string carries half the current. Both
+  strings then lose the same fraction of the span at their ends, and their
+  nodes agree at every corner.
+
+No switch sits in the tap string. Its end devices are always on and only
+scale the span, and the tap switches carry no current at DC, so their
+resistance does not reach the tap voltages. An operating point of the ladder
+alone with the 20 ohm references (the circuit of the model's ladder deck, at
+typical, slow and fast and both speeds) puts every tap within 1e-4 LSB of a
+straight line. Without the end devices on the tap string, the fast string's
+end switches alone bent the taps by 0.015 LSB of INL at speed 1. The NMOS
+and PMOS end devices do not drop the same voltage, so the whole line sits
+0.77 mV low at tap 8 at typical (0.22 mV at slow, 0.74 mV at fast, either
+speed), and at speed 1 tap 1 moves inward by 11.4 to 12.1 mV (7.9 to 9.3 mV
+before, with the 20 ohm references alone), at speed 0 by 4.6 to 5.6 mV. Both
+are an offset and a gain of the whole ladder, which the endpoint fit of dnl
+and inl leaves out and the model reads from the same operating point.
+
+A series switch in every fast segment cannot work at the slow corner. At
+ss, 1.08 V, -20 C a 10 um NMOS with its gate at VDD has 14 kohm at 0.55 V and
+a 20 um PMOS with its gate at VSS 11 kohm (operating point of one device), so
+every switch in the middle of the span is nearly off, and in series with a
+75 ohm segment it would undo the tap ratios. That form was not simulated as
+a ladder. A fast string joined to every tap through a switch keeps the
+ratios, but the half-on switches in the middle left a slow tail on the
+taps. The kickback bench (160 MS/s, schematic, 80 fF wires, no VCM
+capacitor) gave these figures on the way:
+
+| Fast string tied to the taps by | typical | slow |
+|---|---|---|
+| transmission gates 4 um / 8 um at every tap | 1.06 mV | 4.14 mV |
+| tap 8 direct, transmission gates 12 um / 24 um at the others | 1.17 mV | 2.91 mV |
+| the same, 16 um / 48 um, PMOS well on its tap | | 3.10 mV |
+| tap 8 direct, no other switch | | 2.44 mV |
+| tap 8 direct, switches at taps 1 to 3 and 13 to 15 | | 2.21 mV |
+
+The residue at slow was bow-shaped and followed VCM, which moves by 10 to
+20 mV in P1 and is still 2.5 mV low at the sampling edge. With the VCM
+capacitor of the next section (20 pF) and the fast string at 1.2 kohm rather
+than 1.7 kohm, slow came to 1.30 mV in a design run (80 fF lines), and the final netlists
+give the figures below.
+
+| Kickback bench, schematic | typical | slow | fast |
+|---|---|---|---|
+| 160 MS/s, speed 1, before (Run CI) | 0.32 mV | 1.43 mV | 0.22 mV |
+| 160 MS/s, speed 1, split ladder and VCM capacitor | 0.65 mV | 1.04 mV | 0.13 mV |
+| 40 MS/s, speed 0, split ladder and VCM capacitor | 0.09 mV | 0.10 mV | |
+
+
+## Power with the split ladder
+
+Power bench, typical, schematic, 16 conversions, with the split ladder, the
+127 fF lines and the VCM capacitor:
+
+| Part | 160 MS/s | 40 MS/s |
+|---|---|---|
+| VDD, all of it | 3.443 mW | 0.890 mW |
+| of which preamp tails, 15 x 105 and 15 x 25 uA at 1.2 V | 1.89 mW | 0.45 mW |
+| ladder, VREFP and VREFN | 0.323 mW | 0.110 mW |
+| VCM | 0.098 mW | 0.026 mW |
+| IBIAS | 0.004 mW | 0.004 mW |
+| total | 3.868 of 4.0 mW | 1.029 of 1.2 mW |
+| reserve | 0.132 mW | 0.171 mW |
+
+At 40 MS/s the ladder gives back 0.135 mW and the wider pitch takes 0.022 mW
+of VDD. At 160 MS/s the fast string adds 0.047 mW and the pitch 0.088 mW.
+The reserve at 40 MS/s is what the review asks to keep for the extracted
+slices' own wire.
+
+## VCM held inside the macro
+
+The kickback bench reads each tap against VCM where p1eh falls through VDD.
+At fast, before the capacitor (kickback bench, fast, speed 1, schematic,
+with VCM, p1eh, p1eb, p1ebd, the clamp boost's copy and taps 1, 8 and 15
+saved):
+
+- VCM is never at its rest level in P1. It rises by up to 32 mV as P1
+  starts, then sits 2 to 3 mV low and recovers slowly. At 0.1 ns before the
+  edge it is still 1.1 mV low. The clamp boost recharges its copy of VCM
+  through 520 ohm, and the copy averages 0.63 V, so VCM carries about
+  0.14 mA through the bench's 20 ohm and sits 2.7 mV low on average;
+- from the rise of P1EB to the p1eh crossing (70 ps) VCM falls by another
+  14.8 mV, and the pin's 20 ohm delivers about 29 fC in that time and 70 fC
+  within 150 ps;
+- taps 1 and 15 move by 4.8 mV and tap 8 by 12.8 mV, with VCM, so over the
+  four edges the end taps read 12.0 mV against VCM and tap 8 4.6 mV.
+
+Holding 30 to 70 fC to 2 mV or less takes 15 to 35 pF. The capacitor sits in
+the ladder block, which both ip/caurex.sp and the slice fixture instantiate,
+so the fixture's VCM is loaded as the macro's. Three attempts were made
+(kickback bench, 160 MS/s, speed 1, schematic):
+
+1. 10 pF at the VCM pin with the split ladder of the second row above (slow):
+   0.8 to 2.8 mV against VCM, kickback 2.72 mV.
+2. 30 pF the same way (slow): 0.5 to 4.3 mV, kickback 2.40 mV. VCM now
+   holds, and the middle taps move by themselves at the edge.
+3. 20 pF (four cap_cmim of 57.7 um x 57.7 um, 13,300 um2) in the ladder
+   block, with the final ladder: 0.40 to 2.20 mV at fast, 0.32 to 2.90 mV at
+   typical and 0.22 to 3.49 mV at slow, against 4.6 to 12.0, 1.4 to 8.9 and
+   0.3 to 5.2 mV before. At 40 MS/s, speed 0, it reads 1.0 to 5.3 mV at
+   typical and 1.2 to 5.8 mV at slow.
+
+The 2 mV target is met at fast except at tap 1 (2.20 mV) and tap 15
+(2.08 mV), and missed in the middle of the ladder at typical and slow. Two
+terms are left. VCM sits 4.0 mV below its rest level at the edge at every
+corner (edge_vcm 0.6960 V). Of that, 2.8 mV is the pin's mean current
+(0.14 mA at 160 MS/s, power bench) through the bench's 20 ohm, which no
+capacitor changes. It is common to every slice, and the dummy side of each
+samples the same VCM, so we expect it to leave the thresholds alone, but
+that was not measured on its own. The taps themselves move by up to 5.8 to
+7.6 mV at the edge (edge_error_mv) while VCM holds, most in the middle of
+the ladder, whose impedance at 40 MS/s is the tap string's alone. vcm_edge
+stays on the pending list.
+
+The threshold bench at tap 8 (speed 1, no mismatch, bisection bracket
+0.31 mV) gives the slice's threshold against its tap. At slow the
+re-based wire loads move it, not the ladder or the capacitor (design runs
+are the bench's own deck with one part swapped):
+
+| Threshold bench, tap 8, speed 1, slow | 80 fF lines | 127 fF lines |
+|---|---|---|
+| old ladder, no VCM capacitor | +0.79 mV (HEAD before these changes) | +3.60 mV (design run) |
+| split ladder, no VCM capacitor | | +3.82 mV (design run) |
+| old ladder with the VCM capacitor | | +2.66 mV (design run) |
+| split ladder with the VCM capacitor | +0.07 mV (design run) | +2.88 mV |
+
+At typical the final netlists give 0.00 mV against the tap (+0.79 mV
+before), and the tap itself sits 0.78 mV low (above).
+
+## Slow-corner slice after the wire re-base
+
+With the clock lines at 127 fF, the model characterisation of the linearity
+bench fails at slow, speed 1: slice 8 misses the 1 mV decision step at the
+third strobe ("THERM missed the step at rising edge 3", linearity bench,
+slow, speed 1, schematic), so dnl and inl at slow are not measured. The
+threshold bench at tap 8 moves from +0.79 to +3.60 mV against its tap with
+the old ladder and no capacitor (table above). The slice's steady threshold
+from a fresh start and its threshold in continuous clocking then differ by
+more than 1 mV.
+
+The characterisation deck of slice 8 at slow, with one part swapped at a
+time (split ladder and VCM capacitor in all of them):
+
+| Lines at 127 fF | Steady threshold against the tap | 1 mV decision step |
+|---|---|---|
+| none | +1.1 mV | met |
+| p1eh and p1ebd | +1.1 mV | met |
+| p1s and p1sb | +1.1 mV | missed |
+| strobe and strobeb | +1.1 mV | missed |
+| all but p1eh and p1ebd | +3.9 mV | met |
+| all | +4.2 mV | missed |
+| all, with 1 pF of cap_cmim on every tap | +3.3 mV | met |
+
+The old ladder without the capacitor misses the step as well with all lines
+at 127 fF (+5.0 mV), and meets it with the netlists of HEAD (+1.8 mV). No single
+line explains it. The loads slow the P1S and strobe edges at slow, and the
+slice's continuous-clocking threshold is that close to the 1 mV step. The
+drivers of those lines are in the clock generator, outside the macro's top
+level, so this is open: the slow-corner linearity, yield and agreement runs
+will fail until the clock lines are driven for the drawn pitch.
