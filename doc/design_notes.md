@@ -899,7 +899,9 @@ before), and the tap itself sits 0.78 mV low (above).
 With the clock lines at 127 fF, the model characterisation of the linearity
 bench fails at slow, speed 1: slice 8 misses the 1 mV decision step at the
 third strobe ("THERM missed the step at rising edge 3", linearity bench,
-slow, speed 1, schematic), so dnl and inl at slow are not measured. The
+slow, speed 1, schematic), so dnl and inl at slow, speed 1 are not measured.
+At speed 0 the same run completes (dnl 0.016, inl 0.016 LSB, linearity
+bench, slow, speed 0, schematic). The
 threshold bench at tap 8 moves from +0.79 to +3.60 mV against its tap with
 the old ladder and no capacitor (table above). The slice's steady threshold
 from a fresh start and its threshold in continuous clocking then differ by
