@@ -10,7 +10,9 @@ xreplica vcm vcm replicap replicam done strobe strobeb vdd vss latch
 xreplicasr replicap replicam replicaq vdd vss srlatch
 * one bootstrap serves all 15 input switches, which share their source at VIN
 * its devices are six times the per-slice cell's, or the gate line lags by 1 ns at the slow corner
-xvinboot p2b vin p2h vdd vss bootstrap cbw=20u cbl=20u k=6
+* 1.2 pF holds the boosted level against the line's 0.35 pF at the drawn pitch; with 600 fF the P2
+* kick still moved the latch input by 15 mV in the last 0.5 ns at the slow corner (design notes)
+xvinboot p2b vin p2h vdd vss bootstrap cbw=28u cbl=28u k=6
 xclampboost p1eb vcm p1eh vdd vss clampboost
 
 * SLICES
