@@ -28,7 +28,7 @@ xbias ibias speed nbiasfast pbias pbiasfast speedb vdd vss bias
 xclockgen clk done strobe strobeb p1b p2b p1e p1eb p1ebd p1s p1sb dclk vdd vss clockgen
 xreplica vcm vcm replicap replicam done strobe strobeb vdd vss latch
 xreplicasr replicap replicam replicaq vdd vss srlatch
-xvinboot p2b vin p2h vdd vss bootstrap cbw=28u cbl=28u k=6
+xvinboot p2b vin p2h vdd vss bootstrap cbw=24u cbl=24u k=4
 xclampboost p1eb vcm p1eh vdd vss clampboost
 
 * SLICE

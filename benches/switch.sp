@@ -26,7 +26,7 @@ xmp1p drainp1 phib source vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 * INPUT SWITCH (P2)
 * the shared input bootstrap drives 15 slice gates and its wire, so 14 more gates load it here,
 * and the first of them, held at zero volts, takes the gate's displacement current out of the reading
-xbootp2 phib source gatep2 vdd vss bootstrap cbw=28u cbl=28u k=6
+xbootp2 phib source gatep2 vdd vss bootstrap cbw=24u cbl=24u k=4
 xmp2n drainp2 gatep2 source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2p drainp2 phib source vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmload1 referencep2 gatep2 source vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

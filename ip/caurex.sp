@@ -9,10 +9,10 @@ xclockgen clk done strobe strobeb p1b p2b p1e p1eb p1ebd p1s p1sb dclk vdd vss c
 xreplica vcm vcm replicap replicam done strobe strobeb vdd vss latch
 xreplicasr replicap replicam replicaq vdd vss srlatch
 * one bootstrap serves all 15 input switches, which share their source at VIN
-* its devices are six times the per-slice cell's, or the gate line lags by 1 ns at the slow corner
-* 1.2 pF holds the boosted level against the line's 0.35 pF at the drawn pitch; with 600 fF the P2
+* 860 fF holds the boosted level against the line's 0.35 pF at the drawn pitch; with 600 fF the P2
 * kick still moved the latch input by 15 mV in the last 0.5 ns at the slow corner (design notes)
-xvinboot p2b vin p2h vdd vss bootstrap cbw=28u cbl=28u k=6
+* devices four times the per-slice cell's; wider ones cost power that the 160 MS/s row could not carry
+xvinboot p2b vin p2h vdd vss bootstrap cbw=24u cbl=24u k=4
 xclampboost p1eb vcm p1eh vdd vss clampboost
 
 * SLICES

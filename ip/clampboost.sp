@@ -9,5 +9,7 @@ xccopy copy vss cap_cmim w=40u l=40u
 * BOOST
 * one line to the NMOS clamps of 15 slices, 90 um of gate with its wire; 2.4 pF
 * keeps the line near 1.5 V at the slow corner, which leaves the clamps 0.8 V of gate drive at VCM
-xboot p1eb copy p1eh vdd vss bootstrap cbw=40u cbl=40u k=10
+* devices four times the per-slice cell's: the top PMOS gate now switches every cycle, and at ten
+* times the cell took 0.22 mW at 160 MS/s, which the power row could not carry (design notes)
+xboot p1eb copy p1eh vdd vss bootstrap cbw=40u cbl=40u k=4
 .ends clampboost
