@@ -284,3 +284,43 @@ the design met its row without it).
        170.7 CPU minutes); the ci_time row of signoff/pending until both
        are met
      - open
+   * - 25
+     - At ss, 1.08 V, -20 C the P2 kick leaves the latch input moving
+       13.5 mV in the last 0.5 ns before the strobe.
+     - serious
+     - Three recorded attempts (design notes, P2 settling at the slow
+       corner): dummy plates on the tap (rejected on kickback), P2 gates
+       from a copy of VCM (rejected on VCM), and P2 opening as P1 closes
+       (kept), with a larger input bootstrap capacitor.
+     - slicewave at three corners, both speeds, taps 1, 8 and 15; the
+       1 mV target is met at speed 0 and missed at speed 1 (tap 8:
+       +9.1 mV at slow, -1.7 and -1.8 mV at typical and fast); decision
+       at slow 1.155 ns
+     - open
+   * - 26
+     - The bootstrap's top PMOS carries the whole boosted plate across
+       its gate oxide, up to 1.85 V at 1.32 V.
+     - serious
+     - The top PMOS gate follows the bottom plate in the on phase, the
+       plate is held at VSS until the gate has started to rise, and a
+       weak kick pair lifts it; a device-voltage bench with an own row
+       at fast and a planted fault that restores the old gate.
+     - device_voltage: 1.573 V at fast (1.850 V before); the fault reads
+       1.775 V and is caught
+     - met
+   * - 27
+     - Power at 40 MS/s has 0.062 mW of reserve before the drawn wire.
+     - serious
+     - A tap string of 2.4 kohm alone at SPEED = 0 and a fast string
+       switched in at SPEED = 1; top-level wire at the 42.2 um pitch.
+     - power_40 1.050 mW (reserve 0.14997 mW); power_160 3.958 mW
+     - open, 30 nW short of the 0.15 mW reserve
+   * - 28
+     - CI's CPU may not rise with the new bench and its fault.
+     - serious
+     - The threshold searches take their probes from a prior centred
+       near the tap, with the same grid and figures, which pays for the
+       device-voltage bench and its fault.
+     - CI's time and CPU minutes in the closing note; ci_time in
+       signoff/pending
+     - open

@@ -1071,3 +1071,119 @@ slice's continuous-clocking threshold is that close to the 1 mV step. The
 drivers of those lines are in the clock generator, outside the macro's top
 level, so this is open: the slow-corner linearity, yield and agreement runs
 will fail until the clock lines are driven for the drawn pitch.
+
+## Bootstrap within the device rating
+
+The bootstrap cell now drives the gate of its top PMOS between VDD and the
+bottom plate (phi through a PMOS to VDD and an NMOS to the plate, with a
+weak hold from the boosted gate), so in the on phase that oxide carries the
+capacitor's own voltage. The plate is held at VSS for one more gate (phibd)
+after the top PMOS opens, and the gate is pulled down only once phib and
+phibd are both high. The same cell serves the 15 P1 switches (k = 1), the
+input bootstrap and the clamp boost (k = 4 each).
+
+Runs behind the figures (schematic, `make devvolt` and the benches named):
+
+| | before | after |
+|---|---|---|
+| devvolt, fast, largest of taps 1 and 15 and both speeds | 1.850 V (slice P1 xmtop) | 1.573 V (clamp boost xmtopoff Vds) |
+| devvolt, slow | 1.724 V | 1.40 V (first cell, not rerun on the final one) |
+| planted fault (old gate on phib), devvolt, fast, tap 15, speed 1 | | 1.775 V, caught |
+| power bench, typical, 160 MS/s | 3.72 mW | 3.958 mW |
+
+Failures met on the way, each with its cause and fix:
+
+- Gate on the plate alone, same sizes. The top PMOS had only the plate
+  voltage as drive, and at slow the input bootstrap's gate line rose in about
+  1.4 ns instead of 0.4 ns. The precharge PMOS, whose gate is the switch
+  gate, stayed on while the kick lifted the plate, and returned the
+  capacitor's charge to VDD. slicewave at slow, tap 8, speed 1: the latch
+  input moved 55.5 mV in the last 0.5 ns (13.5 mV before). Fix: the top PMOS
+  twice as wide and the plate held at VSS until the gate has started to rise.
+- Supply current. The first working cell (three phases, top PMOS three
+  times wider) took 0.60 mW of the bootstraps at 160 MS/s against 0.27 mW
+  before (separate supply sources per cell in a copy of the power deck),
+  and power_160 read 4.14 to 4.20 mW. A single cell alone at 160 MHz used
+  95 fJ a cycle against 44 fJ; no one device held the difference, the added
+  phase inverters and the top PMOS gate node took most of it. Fix: the third
+  phase removed, the pull-down and top PMOS narrower, and the clamp boost and
+  input bootstrap at a width factor of 4 rather than 10 and 6.
+- Width factor 4 in the clamp boost let its bottom plate follow the charging
+  p1eh line to -0.35 V at fast before the kick (kicked on the third phase),
+  and the top PMOS gate followed it: 1.69 V across xmtopoff. Fix: the kick
+  on phi, as a weak pair in series, so the plate is lifted as soon as phibd
+  lets it go (1.57 V).
+- A gate on phib with a PMOS diode to limit its low level kept 1.40 V at
+  fast, but at slow the diode's threshold left the input bootstrap without
+  drive, and the gain at the strobe fell to 0.85.
+
+The decision bench at slow, speed 1, is the most sensitive check of the
+cell. It finds the threshold from a fresh start at the second rising edge
+and then alternates 1 mV about it. With the nochain forms of the cell, a
+single 0.5 um kick device, or the ladder's fast string at 1.7 kohm, the
+threshold at the third edge sat 1 to 1.5 mV from the one found at the
+second, and THERM missed the toggle. The final cell gives 1.155 ns there
+(decision bench, slow, speed 1, schematic); the margin is small and is
+recorded as such.
+
+## P2 settling at the slow corner
+
+The latch input moved 13.5 mV in the last 0.5 ns before the strobe at slow
+(slicewave, tap 8, speed 1, before this change), and 26.6 mV with the first
+form of the new bootstrap. The kick is the same on both preamp inputs at
+first: the P1 NMOS and the P2 PMOS switch while both bottom plates float,
+and both fall by about 120 mV. It then recovers through the P2 switches,
+whose sources differ (VIN near the tap on the Cs side, VCM on the dummy
+side), so the two plates come back at unequal rates. With VIN at 0.6 V the
+dummy's P2 PMOS conducts several times more than the Cs side's at
+ss, 1.08 V, -20 C.
+
+| Attempt | slicewave, tap 8, speed 1: slow / typical / fast | What else moved |
+|---|---|---|
+| 1. dummy plates on the tap in both phases | -0.11 / -0.41 / -0.18 mV, every corner and speed within 0.41 mV | kickback at slow 6.08 mV (limit 2.0): each tap carries a second Cs in P1E, and the ladder settles twice as slowly. Rejected |
+| 2. P2 gates from a bootstrap on a quiet copy of VCM, dummies on VCM | +21.7 / -1.27 / -2.42 mV | the copy's recharge through 520 ohm pulls VCM, which the dummies see for about 1.25 ns. Rejected |
+| 3. P2 opens as P1 closes (no gap), input bootstrap on VIN | +2.19 / -0.97 / -1.15 mV, and -0.10 / -1.33 / -1.45 mV with 1.2 pF of input capacitor after the wire re-base | kept |
+
+Final netlists (slicewave, `make budget`'s runs, schematic), mV moved in the
+last 0.5 ns at taps 1 / 8 / 15:
+
+| corner | speed 1 | speed 0 |
+|---|---|---|
+| typical | -4.16 / -1.73 / +0.09 | -0.08 / -0.03 / -0.01 |
+| slow | -12.1 / +9.14 / +8.54 | -0.29 / -0.20 / -0.11 |
+| fast | -1.59 / -1.78 / -2.28 | +1.13 / -0.32 / -1.54 |
+
+- The wire re-base to 127 fF made the input bootstrap the limit: with
+  600 fF its gate line lost level and speed, and slow moved to +14.7 mV. Only
+  p2h among the eleven lines did this (one line at a time back at 80 fF).
+- The power row then took the input bootstrap back to 860 fF at k = 4, and
+  slow at tap 8 went from -0.10 to +9.14 mV. The 1 mV target is met at
+  speed 0 but not at speed 1 after three attempts; the best figures are the
+  third attempt's above.
+- Gain at the strobe (tap 8, speed 1): 4.40 / 4.90 / 3.53 at typical / slow
+  / fast. The latch common mode at the strobe sits -7.0 / -6.1 / -27.3 mV from
+  VCM at speed 1 and +2.2 / +10.3 / -27.4 mV at speed 0, so the 5 mV target
+  is missed at fast and at slow, speed 0.
+- The memory term (memory bench at taps 1, 8 and 15, every corner and both
+  speeds) stays within 0.18 mV except slow, speed 1, tap 15 after a sample
+  at VREFN: +1.14 mV against the 0.5 mV target.
+- Decision at slow, speed 1: 1.155 ns (1.20 ns before; target 1.05 ns).
+
+The overlap joins the tap to VIN through two switches for about one gate
+delay at the start of P2. The reference is already held on the top plates
+since P1E, and the kickback bench (tap error before the next sampling
+edge) reads 1.38 mV at slow.
+
+## Power with the final netlists
+
+Power bench, typical, schematic, on the final netlists:
+
+| | 160 MS/s | 40 MS/s |
+|---|---|---|
+| total | 3.958 mW | 1.050 mW |
+| reserve to the limit | 0.042 mW | 0.150 mW |
+
+The 40 MS/s reserve is 0.14997 mW, 30 nW short of the 0.15 mW asked for the
+drawn slices. The bootstraps' supply current, the wire at the drawn pitch
+and the ladder's fast string (0.8 kohm at 160 MS/s) use the room at
+160 MS/s, where the reserve was 0.28 mW before.
