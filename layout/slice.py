@@ -91,11 +91,14 @@ LOCAL_PORTS = {"tap", "therm"} if BLOCK == "slice" else set()
 # Each block sits next to the one it feeds, so that the pair nets inside the comparator stay short.
 FLOORPLAN = [
     ("cap", ["xsampler.xboot.xcb"]),
-    ("p", ["xsampler.xmp2p", "xsampler.xmp1p", "xsampler.xboot.xmphip", "xsampler.xboot.xmcharge",
-           "xsampler.xboot.xmtop", "~xsampler.xmp1pd", "~xsampler.xmp2pd"]),
-    ("n", ["xsampler.xmp2n", "xsampler.xmp1n", "xsampler.xboot.xmphin", "xsampler.xboot.xmkick",
-           "xsampler.xboot.xmbottom", "xsampler.xboot.xmfollow", "xsampler.xboot.xmcascode",
-           "xsampler.xboot.xmoff", "~xsampler.xmp1nd", "~xsampler.xmp2nd"]),
+    ("p", ["xsampler.xmp2p", "xsampler.xmp1p", "xsampler.xboot.xmphip", "xsampler.xboot.xmphibdp",
+           "xsampler.xboot.xmtopoff", "xsampler.xboot.xmcharge", "xsampler.xboot.xmtop", "~xsampler.xmp1pd",
+           "~xsampler.xmp2pd"]),
+    ("n", ["xsampler.xmp2n", "xsampler.xmp1n", "xsampler.xboot.xmphin", "xsampler.xboot.xmphibdn",
+           "xsampler.xboot.xmkick", "xsampler.xboot.xmkicklow", "xsampler.xboot.xmbottom",
+           "xsampler.xboot.xmfollow", "xsampler.xboot.xmtopon", "xsampler.xboot.xmtophold",
+           "xsampler.xboot.xmcascode", "xsampler.xboot.xmoff", "xsampler.xboot.xmoffnow", "~xsampler.xmp1nd",
+           "~xsampler.xmp2nd"]),
     ("cap", [("xsampler.xcs", "xsampler.xcsdummy")]),
     ("n", ["xsampler.xmclamppn", ("xpreamp.xmp", "xpreamp.xmm"), "~xsampler.xmclampmn"]),
     ("n", ["xpreamp.xmtailslow", ["xpreamp.xmtailfast", "xcoupling.xmeqn"]]),
@@ -235,7 +238,8 @@ QUIET = {net for pair in PAIRS for net in pair}
 PARTNER = {net: pair for pair in PAIRS for net in pair}
 TWIN = {net: pair for pair in MIRRORED for net in pair}
 CLOCKS = {"strobe", "strobeb", "p1e", "p1eb", "p1eh", "p1ebd", "p1s", "p1sb", "p1b", "p2b", "p2h", "xsampler.tapgate", "xsampler.xboot.top",
-          "xsampler.xboot.bot", "xsampler.xboot.phi", "xsampler.xboot.mid", "xlatch.tail1", "xlatch.tail2"}
+          "xsampler.xboot.bot", "xsampler.xboot.phi", "xsampler.xboot.phibd", "xsampler.xboot.topgate",
+          "xsampler.xboot.kick", "xsampler.xboot.low", "xsampler.xboot.mid", "xlatch.tail1", "xlatch.tail2"}
 
 
 def add_pin(row, net, x, y):
