@@ -26,44 +26,48 @@ or 40 MS/s at a quarter of the preamplifier current.
 The table follows the datasheet (doc/datasheet.md), which also gives the
 ports, the effective sampling delay at each speed, the model's characterised
 figures and the plots. Every figure comes from one clean-clone CI run (Run
-CI: `bash .ci/run`, which ends in `signoff run` on each configuration) at
-commit 3f69391 on 8 cores, in which every row of signoff/caurex.toml was met
-and the five planted faults were caught. "Schematic" means
-the hand-written netlists with junction areas and estimated wire loads,
-"model" the real-number model with parameters from the schematic's own slice
-benches, "logic" the encoder's RTL and "routed" the encoder after the stock
-OpenROAD flow. No figure comes from an extracted layout: the slice is drawn
-and passes DRC, LVS and extraction, but its extraction does not hold the
-threshold yet (signoff/pending). "slow" is ss, 1.08 V, -20 C and "fast" is
-ff, 1.32 V, 85 C.
+CI: `bash .ci/run` at commit 4493b8c on 8 cores, which ends in `signoff run`
+on each configuration). "Schematic" means the hand-written netlists with
+junction areas and estimated wire loads at the drawn 42.2 um pitch, "model"
+the real-number model with parameters from the schematic's own slice benches,
+"logic" the encoder's RTL and "routed" the encoder after the stock OpenROAD
+flow. No figure comes from an extracted layout: the slice is drawn and passes
+DRC, LVS and extraction, but its extraction does not hold the threshold yet
+(signoff/pending). "slow" is ss, 1.08 V, -20 C and "fast" is ff, 1.32 V, 85 C.
 
 | Row | Condition | typical | slow | fast | Limit | From |
 |---|---|---|---|---|---|---|
-| threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 1.14 mV | 1.50 mV | 1.16 mV | at most 3.0 mV | schematic |
-| threshold_sigma | same, speed 0 | 0.82 mV | 0.81 mV | 0.91 mV | at most 3.0 mV | schematic |
-| threshold_sigma_stretch | the same runs | 1.14 / 0.82 mV | 1.50 / 0.81 mV | 1.16 / 0.91 mV | at most 1.5 mV (stretch) | schematic |
-| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.69 ns | 1.20 ns | 0.53 ns | at most 1.5 ns | schematic |
-| decision_time | same, speed 0 | 0.68 ns | 1.02 ns | 0.53 ns | at most 1.5 ns | schematic |
+| threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 1.09 mV | 1.43 mV | 1.34 mV | at most 3.0 mV | schematic |
+| threshold_sigma | same, speed 0 | 0.79 mV | 0.67 mV | 1.04 mV | at most 3.0 mV | schematic |
+| threshold_sigma_stretch | the same runs | 1.09 / 0.79 mV | 1.43 / 0.67 mV | 1.34 / 1.04 mV | at most 1.5 mV (stretch) | schematic |
+| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.70 ns | 1.15 ns | 0.54 ns | at most 1.5 ns | schematic |
+| decision_time | same, speed 0 | 0.69 ns | 1.03 ns | 0.53 ns | at most 1.5 ns | schematic |
 | preamp_gain | preamp bench, Cc and the latch as load, speed 1 | 8.01 | 9.12 | 6.66 | at least 6 V/V | schematic |
 | preamp_gain | same, speed 0 | 9.89 | 11.06 | 8.55 | at least 6 V/V | schematic |
 | preamp_gain_low_supply (own row) | ff, 1.08 V, 85 C; speed 1, speed 0 | | | 6.52 / 7.59 | at least 6 V/V | schematic |
-| kickback | kickback bench, tap error before the reference sampling edge, VIN rail to rail, 160 MS/s | 0.32 mV | 1.43 mV | 0.22 mV | at most 2.0 mV | schematic |
+| device_voltage (own row) | devvolt bench, largest Vgs, Vgd or Vds of any MOS, taps 1 and 15, both speeds, VIN at both rails | | | 1.573 V | at most 1.65 V | schematic |
+| kickback | kickback bench, tap error before the reference sampling edge, VIN rail to rail, 160 MS/s | 0.84 mV | 1.38 mV | 0.29 mV | at most 2.0 mV | schematic |
 | function_typical, function | converter bench, largest code error over 128 conversions of a -0.5 dBFS sine at 61/128 of 160 MHz | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | schematic |
-| sndr | the same records | 25.98 dB | 25.97 dB | 26.05 dB | at least 23.5 dB | schematic |
-| sndr_250_stretch | the same at 250 MS/s | 25.53 dB | | | at least 23.5 dB (stretch) | schematic |
-| power_160 | power bench, all supplies and references, 160 MS/s | 3.72 mW | | | at most 4.0 mW | schematic |
-| power_40 | power bench, 40 MS/s | 1.14 mW | | | at most 1.2 mW | schematic |
-| dnl | linearity bench, clocked ramp of 256 conversions an LSB, speed 1 / speed 0 | 0.015 / 0.008 LSB | 0.027 / 0.008 LSB | 0.015 / 0.017 LSB | at most 0.5 LSB | model |
-| inl | the same ramps, endpoint fit, speed 1 / speed 0 | 0.010 / 0.016 LSB | 0.043 / 0.010 LSB | 0.017 / 0.023 LSB | at most 0.5 LSB | model |
-| yield | yield bench, 1000 draws, no missing code and INL at most 0.5 LSB, speed 1 / speed 0 | | 100 / 100 % | | at least 99 % | model |
-| model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.055 dB | | | at most 1.0 dB | model and schematic |
-| encoder_bench | Verilator bench around the model: every code, 240 single bubbles, reset | 0 failures of 335 checks | | | 0 | logic |
-| encoder_reset | Icarus reset test, THERM at X, Z or toggling | 0 unknown bits of 321 samples | | | 0 | logic |
+| sndr | the same records | 25.78 dB | 26.16 dB | 25.82 dB | at least 23.5 dB | schematic |
+| sndr_250_stretch | the same at 250 MS/s | 26.03 dB | | | at least 23.5 dB (stretch) | schematic |
+| power_160 | power bench, all supplies and references, 160 MS/s | 3.958 mW | | | at most 4.0 mW | schematic |
+| power_40 | power bench, 40 MS/s | 1.050 mW | | | at most 1.2 mW | schematic |
+| dnl | linearity bench, clocked ramp of 256 conversions an LSB, speed 1 / speed 0 | 0.010 / 0.017 LSB | no value / 0.019 LSB | 0.022 / 0.021 LSB | at most 0.5 LSB | model |
+| inl | the same ramps, endpoint fit, speed 1 / speed 0 | 0.011 / 0.024 LSB | no value / 0.017 LSB | 0.018 / 0.028 LSB | at most 0.5 LSB | model |
+| yield | yield bench, 1000 draws, no missing code and INL at most 0.5 LSB, speed 1 / speed 0 | | no value / 100 % | | at least 99 % | model |
+| model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.203 dB | | | at most 1.0 dB | model and schematic |
+| encoder_bench | Verilator bench around the model: every code, 240 single bubbles, reset | 0 failures | | | 0 | logic |
+| encoder_reset | Icarus reset test, THERM at X, Z or toggling | 0 unknown bits | | | 0 | logic |
 | encoder_setup_slack | flow bench, 4.0 ns DCLK, worst of the slow and fast Liberty with a 5 % derate | 0.98 ns | | | at least 0 | routed |
 | encoder_hold_slack | the same | 0.10 ns | | | at least 0 | routed |
 | encoder_route | detailed-router violations | 0 | | | 0 | routed |
 
-The error budget of the threshold, term by term, and every design failure met
+At slow, speed 1 the model's characterisation stops before the linearity
+and yield benches can run their model: its decision run at slice 8 misses
+the 1 mV step, because the threshold from a fresh start moves by more than
+1 mV one conversion later. dnl, inl and yield therefore have no value there
+and stand in signoff/pending, with every other corner and speed met. The
+error budget of the threshold, term by term, and every design failure met
 on the way are in doc/design_notes.md. Rows and figures that are not met yet
 are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -75,8 +79,9 @@ make test          # pytest, then signoff run on each configuration, then the pe
 ```
 
 Each transistor bench also has its own target at typical (`make threshold`,
-`make decision`, `make preamp`, `make kickback`, `make power`), and `make
-switch` runs the switch bench at typical and slow. The model benches run with
+`make decision`, `make preamp`, `make kickback`, `make power`), `make devvolt` runs the device-voltage bench
+at fast at both end taps and speeds, and `make switch` runs the switch bench
+at typical and slow. The model benches run with
 `make linearity` and `make agreement` (typical) and `make yield` (slow), and
 the logic with `make encoder` and `make flow`. `make layout` draws the slice
 into build/gds/slice.gds and `make rules` measures LU.b and the wide-metal
@@ -95,7 +100,7 @@ draws the datasheet's plots from the last `make signoff` run.
 | yosys with read_slang | `make lint` |
 | Python 3.11 with numpy, pytest, matplotlib and klayout | measurement code in `caurex/`, the layout script and rule check, the datasheet plots, and their tests |
 | KLayout with the kit's PCells | the slice layout |
-| `signoff` | the project's sign-off command |
+| `signoff` | the project's sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
 
 `signoff run` judges every row of the specification at the typical, slow and
 fast corners and prints a verdict as its last line. Only SIGNOFF PASS is
