@@ -1187,3 +1187,40 @@ The 40 MS/s reserve is 0.14997 mW, 30 nW short of the 0.15 mW asked for the
 drawn slices. The bootstraps' supply current, the wire at the drawn pitch
 and the ladder's fast string (0.8 kohm at 160 MS/s) use the room at
 160 MS/s, where the reserve was 0.28 mW before.
+
+## Model characterisation at slow, speed 1
+
+The clean-clone CI run at commit 4493b8c met every row except dnl, inl and
+yield at slow, speed 1, which got no value. The linearity and yield benches
+first characterise slice 8 at the corner: a steady threshold search from a
+fresh start that reads the second rising edge, then a run that steps VIN by
+1 mV either side of that threshold. At slow, speed 1 THERM missed the step at
+the third edge, so the threshold one conversion later sits more than 1 mV
+from the one found at the second edge. The decision bench, whose search uses
+a wider bisection, still toggled there (1.155 ns).
+
+- The same miss was met on the earlier circuit once the line loads went to
+  127 fF, with the P1S or the strobe lines alone at the new load (design
+  notes, slow-corner slice after the wire re-base).
+- Final strobe, strobeb, P1S and P1SB drivers a third wider, and the earlier
+  non-overlapping P1 and P2, each left the miss in place (linearity, slow,
+  speed 1, schematic). Neither change was kept.
+- The three rows and the ladder fault, which is judged on dnl, stand in
+  signoff/pending. Every other corner and speed of dnl, inl and yield is met.
+
+The extracted slice's decisions row of signoff/slice.toml (eight cycles at
+5 mV either side of the tap, 160 MS/s) gave no wrong decision at any corner
+in a run of `signoff run signoff/slice.toml` on a clean clone at the final
+commit, so it left signoff/pending. The check deck now includes the clamp
+boost, which the fixture instantiates.
+
+## CI time of this landing
+
+The clean-clone `bash .ci/run` at commit 4493b8c (8 cores, empty HOME)
+took 44.0 min and 228 CPU minutes (13612 s user, 78 s system), against
+32.6 min and 170.7 CPU minutes at the previous landing. About half of it
+ran beside design runs of this session's own on the same machine, so the
+wall time and, through shared caches, part of the CPU time are high. The run
+ended in SIGNOFF FAIL for signoff/caurex.toml on the rows above, before they
+were listed as pending, so signoff/slice.toml was run on its own afterwards
+(SIGNOFF PASS, 27 s).
