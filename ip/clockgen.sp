@@ -78,7 +78,8 @@ xp1raw p1erawb p1erawdb p1raw vdd vss cg_nand2
 * since P1E, so a short overlap only joins the tap to VIN through two switches, which settles long
 * before the next sampling edge. A gap left both bottom plates floating while the P1 and P2 gates
 * switched, and the kick of about 120 mV then recovered through switches on VIN and on VCM at
-* unequal rates, which left 22 mV on the latch input at the strobe at the slow corner (design notes).
+* unequal rates, and the latch input still moved 22 to 27 mV in the last 0.5 ns before the strobe at
+* the slow corner (design notes).
 xp1rawb p1raw p1rawb vdd vss cg_inv
 xx1 p1rawb x2late x1 vdd vss cg_nor2
 xx2 p1raw x2 vdd vss cg_inv wn=0.5u wp=1u
