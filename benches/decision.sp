@@ -5,10 +5,12 @@ Caurex slice decision time at 1 mV overdrive, VIN alternating around the slice t
 
 * INPUT
 * vtoggle steps VIN by 1 mV either side at every falling CLK edge from the second on, while the
-* sampling capacitor sits on the tap. It has no amplitude during the threshold search, whose runs end
-* before its first edge, so the search and the alternating run take the same time steps.
+* sampling capacitor sits on the tap. vwarm holds the two samples ahead of the timed ones a further
+* 9 mV lower and lets go at the same edge. Neither has an amplitude during the threshold search, and
+* both keep their edges there, so the search and the alternating run take the same time steps.
 vvin vinlevel 0 0.6
-vtoggle vinsource vinlevel pulse(0 0 {2*period} 50p 50p {period-50p} {2*period})
+vwarm vinwarm vinlevel pwl(0 0 {2*period} 0 {2*period+50p} 0)
+vtoggle vinsource vinwarm pulse(0 0 {2*period} 50p 50p {period-50p} {2*period})
 
 * START
 * The preamp inputs and the latch side of Cc float at DC, so they start at VCM. The operating point
@@ -16,7 +18,8 @@ vtoggle vinsource vinlevel pulse(0 0 {2*period} 50p 50p {period-50p} {2*period})
 * 1 Gohm on every node keeps the operating point from falling back to source stepping at the slow
 * corner, and the direct Newton solve that never converges here is skipped.
 .ic v(xslice.inp)=0.7 v(xslice.inm)=0.7 v(xslice.latp)=0.7 v(xslice.latn)=0.7
-.option rshunt=1e9 noopiter noinit
+* KLU: the same figures in 10 % less CPU (design notes, CI time of the final circuit)
+.option rshunt=1e9 noopiter noinit klu
 
 .csparam clockperiod={period}
 .csparam idealtap={0.35+tapindex*0.03125}
@@ -25,9 +28,11 @@ vtoggle vinsource vinlevel pulse(0 0 {2*period} 50p 50p {period-50p} {2*period})
 save v(therm) v(strobe) v(vdd)
 
 * THRESHOLD SEARCH
-* fresh start each step, THERM read 2 ns after the second rising CLK edge, as in the threshold bench;
+* fresh start each step, THERM read 2 ns after the third rising CLK edge, the first that reads the
+* steady threshold: at the slow corner, speed 1, the second reads about 0.9 mV low, which left the
+* timed steps barely over it (design notes, model characterisation at slow, speed 1);
 * 7 steps over 50 mV leave a 0.4 mV bracket, well inside the 1 mV overdrive
-let tread = 1.5 * clockperiod + 2e-9
+let tread = 2.5 * clockperiod + 2e-9
 let low = idealtap - 0.025
 let high = idealtap + 0.025
 let ones = 0
@@ -62,14 +67,16 @@ end
 let threshold = (low + high) / 2
 
 * ALTERNATING INPUT
-* 1 mV below the threshold for two cycles, then above and below in turn,
-* so THERM rises at the third rising edge, falls at the fourth and so on
+* 10 mV below the threshold for two cycles, clear of the second edge's start-up shift, then 1 mV
+* above and below in turn, so THERM rises at the third rising edge, falls at the fourth and so on
 let toggles = 2
 let tdelay = 2 * clockperiod
 let width = clockperiod - 50e-12
 let repeat = 2 * clockperiod
 let tstop = (toggles + 1.5) * clockperiod + 2e-9
 alter vvin dc = $&threshold
+let tletgo = tdelay + 50e-12
+alter @vwarm[pwl] = [ 0 -9m $&tdelay -9m $&tletgo 0 ]
 alter @vtoggle[pulse] = [ -1m 1m $&tdelay 50p 50p $&width $&repeat ]
 let tend = 0
 tran 10p $&tstop 0 200p

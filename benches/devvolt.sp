@@ -11,7 +11,8 @@ Caurex device voltages, one slice with its input bootstrap and clamp boost, VIN 
 vvin vinsource 0 pwl(0 0.35 {tswitch} 0.35 {tswitch+100p} 0.85)
 
 .ic v(xslice.inp)=0.7 v(xslice.inm)=0.7 v(xslice.latp)=0.7 v(xslice.latn)=0.7
-.option rshunt=1e9 noopiter noinit
+* KLU: the same figures in 3 % less CPU (design notes, CI time of the final circuit)
+.option rshunt=1e9 noopiter noinit klu
 
 * The record ends after the P1 that follows the last P2 at VREFP, so the P1 switch also turns on
 * from both rails.

@@ -3,7 +3,8 @@ Caurex ladder-tap kickback at the reference sampling edge, input alternating rai
 .include $ROOT/ip/sampler.sp
 .include $ROOT/ip/slice.sp
 
-.option rshunt=1e9
+* KLU: the same figures in 18 % less CPU (design notes, CI time of the final circuit)
+.option rshunt=1e9 klu
 
 * CLOCK AND INPUT
 * the row runs at 160 MS/s; design runs at 40 MS/s set fclk_mhz (and speed = 0) with --at

@@ -1,30 +1,31 @@
 .subckt ladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vcm speed speedb vdd vss
 * TAP STRING
-* 16 segments of about 150 ohm, the only current at SPEED = 0 (0.2 mA)
+* 16 segments of about 163 ohm (2.6 kohm), the only current at SPEED = 0 (0.19 mA); 2.56 um long
+* rather than 2.33 um (150 ohm) to keep 0.15 mW of the 40 MS/s budget for the drawn slices' wire
 * The end devices stay on. They are scaled to the fast string's end switches by the two strings'
-* currents, so both strings lose the same fraction of the span at every corner and meet at the taps
-* without current.
-xmhighn hbottom vdd vrefn vss sg13_lv_nmos w=200u l=0.13u ng=20 as=37.4p ad=34p ps=227.5u pd=206.8u
-xmhighp htop vss vrefp vdd sg13_lv_pmos w=300u l=0.13u ng=30 as=54.4p ad=51p ps=330.9u pd=310.2u
-xrh16 htop tap15 vss rppd w=4.5u l=2.33u b=0
-xrh15 tap15 tap14 vss rppd w=4.5u l=2.33u b=0
-xrh14 tap14 tap13 vss rppd w=4.5u l=2.33u b=0
-xrh13 tap13 tap12 vss rppd w=4.5u l=2.33u b=0
-xrh12 tap12 tap11 vss rppd w=4.5u l=2.33u b=0
-xrh11 tap11 tap10 vss rppd w=4.5u l=2.33u b=0
-xrh10 tap10 tap9 vss rppd w=4.5u l=2.33u b=0
-xrh9 tap9 tap8 vss rppd w=4.5u l=2.33u b=0
-xrh8 tap8 tap7 vss rppd w=4.5u l=2.33u b=0
-xrh7 tap7 tap6 vss rppd w=4.5u l=2.33u b=0
-xrh6 tap6 tap5 vss rppd w=4.5u l=2.33u b=0
-xrh5 tap5 tap4 vss rppd w=4.5u l=2.33u b=0
-xrh4 tap4 tap3 vss rppd w=4.5u l=2.33u b=0
-xrh3 tap3 tap2 vss rppd w=4.5u l=2.33u b=0
-xrh2 tap2 tap1 vss rppd w=4.5u l=2.33u b=0
-xrh1 tap1 hbottom vss rppd w=4.5u l=2.33u b=0
+* resistances (75 against 163 ohm a segment), so both strings lose the same fraction of the span at
+* every corner and meet at the taps without current.
+xmhighn hbottom vdd vrefn vss sg13_lv_nmos w=184u l=0.13u ng=20 as=34.41p ad=31.28p ps=209.88u pd=190.8u
+xmhighp htop vss vrefp vdd sg13_lv_pmos w=276u l=0.13u ng=30 as=50.05p ad=46.92p ps=305.28u pd=286.2u
+xrh16 htop tap15 vss rppd w=4.5u l=2.56u b=0
+xrh15 tap15 tap14 vss rppd w=4.5u l=2.56u b=0
+xrh14 tap14 tap13 vss rppd w=4.5u l=2.56u b=0
+xrh13 tap13 tap12 vss rppd w=4.5u l=2.56u b=0
+xrh12 tap12 tap11 vss rppd w=4.5u l=2.56u b=0
+xrh11 tap11 tap10 vss rppd w=4.5u l=2.56u b=0
+xrh10 tap10 tap9 vss rppd w=4.5u l=2.56u b=0
+xrh9 tap9 tap8 vss rppd w=4.5u l=2.56u b=0
+xrh8 tap8 tap7 vss rppd w=4.5u l=2.56u b=0
+xrh7 tap7 tap6 vss rppd w=4.5u l=2.56u b=0
+xrh6 tap6 tap5 vss rppd w=4.5u l=2.56u b=0
+xrh5 tap5 tap4 vss rppd w=4.5u l=2.56u b=0
+xrh4 tap4 tap3 vss rppd w=4.5u l=2.56u b=0
+xrh3 tap3 tap2 vss rppd w=4.5u l=2.56u b=0
+xrh2 tap2 tap1 vss rppd w=4.5u l=2.56u b=0
+xrh1 tap1 hbottom vss rppd w=4.5u l=2.56u b=0
 
 * FAST STRING
-* 16 segments of about 75 ohm, switched in at SPEED = 1 for the kicks at 160 MS/s (0.8 kohm with the
+* 16 segments of about 75 ohm, switched in at SPEED = 1 for the kicks at 160 MS/s (0.82 kohm with the
 * tap string). Switches sit only at the reference ends and at taps 1 to 3 and 13 to 15: mid-span
 * switches are nearly off at the slow corner (over 10 kohm for 10 um at 0.55 V), and half-on they left
 * a slow tail on the taps. Tap 8 is tied without a switch, so at SPEED = 0 the string hangs from it

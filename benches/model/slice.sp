@@ -10,8 +10,9 @@ vvin vinlevel 0 0.6
 vrail vinrail vinlevel pwl(0 0 1n 0)
 vtoggle vinsource vinrail pulse(0 0 1n 50p 50p 1n 2n)
 
+* KLU as in the threshold bench: the same figures in less CPU (design notes, CI time of the final circuit)
 .ic v(xslice.inp)=0.7 v(xslice.inm)=0.7 v(xslice.latp)=0.7 v(xslice.latn)=0.7
-.option rshunt=1e9 noopiter noinit
+.option rshunt=1e9 noopiter noinit klu
 
 .csparam clockperiod={period}
 .csparam supply={vdd}
@@ -142,7 +143,10 @@ end
 
 * DECISION TIME
 * VIN steps from the threshold by -v, +v, -v at the falling CLK edges from the second on, so THERM
-* rises after the third strobe and falls after the fourth; the slower edge counts
+* rises after the third strobe and falls after the fourth; the slower edge counts.
+* The two samples ahead of the timed ones are taken 10 mV below the threshold (vrail), not v below:
+* from a fresh start the second edge's threshold is not yet the steady one (0.9 mV below it at the
+* slow corner, speed 1, design notes), and a 1 mV step would find THERM already high at the third.
 let upper = 0.9 * supply
 let lower = 0.1 * supply
 let half = 0.5 * supply
@@ -160,7 +164,8 @@ while run lt 2
   end
   let negative = -overdrive
   alter vvin dc = $&steady
-  alter @vrail[pwl] = [ 0 0 1e-9 0 ]
+  let warm = overdrive - 10e-3
+  alter @vrail[pwl] = [ 0 $&warm $&tdelay $&warm $&tend 0 ]
   alter @vtoggle[pulse] = [ $&negative $&overdrive $&tdelay 50p 50p $&width $&repeat ]
   tran 10p $&tstop 0 200p
   let tlast = time[length(time) - 1]

@@ -1122,9 +1122,12 @@ cell. It finds the threshold from a fresh start at the second rising edge
 and then alternates 1 mV about it. With the nochain forms of the cell, a
 single 0.5 um kick device, or the ladder's fast string at 1.7 kohm, the
 threshold at the third edge sat 1 to 1.5 mV from the one found at the
-second, and THERM missed the toggle. The final cell gives 1.155 ns there
-(decision bench, slow, speed 1, schematic); the margin is small and is
-recorded as such.
+second, and THERM missed the toggle. The final cell gave 1.155 ns there
+(decision bench, slow, speed 1, schematic); the margin was small and is
+recorded as such. The bench itself was then found at fault: its timed steps
+stood about 0.1 mV over the steady threshold, not 1 mV (design notes, model
+characterisation at slow, speed 1), and with its search read at the third
+edge the same corner gives 1.052 ns.
 
 ## P2 settling at the slow corner
 
@@ -1167,7 +1170,10 @@ last 0.5 ns at taps 1 / 8 / 15:
 - The memory term (memory bench at taps 1, 8 and 15, every corner and both
   speeds) stays within 0.18 mV except slow, speed 1, tap 15 after a sample
   at VREFN: +1.14 mV against the 0.5 mV target.
-- Decision at slow, speed 1: 1.155 ns (1.20 ns before; target 1.05 ns).
+- Decision at slow, speed 1: 1.155 ns (1.20 ns before; target 1.05 ns), on
+  the bench's earlier search, whose timed steps were well under 1 mV at this
+  corner; with the search read at the third edge, 1.052 ns (design notes,
+  model characterisation at slow, speed 1).
 
 The overlap joins the tap to VIN through two switches for about one gate
 delay at the start of P2. The reference is already held on the top plates
@@ -1188,16 +1194,32 @@ drawn slices. The bootstraps' supply current, the wire at the drawn pitch
 and the ladder's fast string (0.8 kohm at 160 MS/s) use the room at
 160 MS/s, where the reserve was 0.28 mW before.
 
+The tap string's segments were then drawn 2.56 um long rather than 2.33 um:
+163 ohm a segment rather than 150 ohm (operating point of one rppd at
+typical), 2.6 kohm for the string, and 0.82 kohm with the fast string at
+SPEED = 1. The string's always-on end devices shrink in the same ratio
+(184 um NMOS and 276 um PMOS), so both strings still lose the same fraction
+of the span at their ends. The power bench (typical, schematic, design runs)
+then gives:
+
+| | 160 MS/s | 40 MS/s |
+|---|---|---|
+| total | 3.952 mW | 1.042 mW |
+| reserve to the limit | 0.048 mW | 0.158 mW |
+
+Kickback at 160 MS/s (design runs, schematic) reads 0.93 / 1.49 / 0.33 mV at
+typical / slow / fast, against 0.84 / 1.38 / 0.29 mV before; the limit is
+2 mV.
+
 ## Model characterisation at slow, speed 1
 
 The clean-clone CI run at commit 4493b8c met every row except dnl, inl and
 yield at slow, speed 1, which got no value. The linearity and yield benches
 first characterise slice 8 at the corner: a steady threshold search from a
-fresh start that reads the second rising edge, then a run that steps VIN by
-1 mV either side of that threshold. At slow, speed 1 THERM missed the step at
-the third edge, so the threshold one conversion later sits more than 1 mV
-from the one found at the second edge. The decision bench, whose search uses
-a wider bisection, still toggled there (1.155 ns).
+fresh start that reads the third rising edge, then a run that holds VIN 1 mV
+below that threshold and steps it to 1 mV above at the falling edge after
+the second, so THERM must rise after the third strobe. At slow, speed 1 THERM
+missed that step.
 
 - The same miss was met on the earlier circuit once the line loads went to
   127 fF, with the P1S or the strobe lines alone at the new load (design
@@ -1205,8 +1227,54 @@ a wider bisection, still toggled there (1.155 ns).
 - Final strobe, strobeb, P1S and P1SB drivers a third wider, and the earlier
   non-overlapping P1 and P2, each left the miss in place (linearity, slow,
   speed 1, schematic). Neither change was kept.
-- The three rows and the ladder fault, which is judged on dnl, stand in
-  signoff/pending. Every other corner and speed of dnl, inl and yield is met.
+
+The waveform then gave the cause. A copy of the characterisation deck of
+slice 8 (slow, speed 1, schematic) held VIN at the threshold that the search
+had found (0.600252 V) for seven conversions and printed the latch input
+difference 20 ps before each strobe:
+
+| Strobe | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| latp - latn | -0.24 mV | +2.02 mV | -2.43 mV | -2.80 mV | -2.85 mV | -2.86 mV | -2.92 mV |
+
+From the third strobe on, the latch input moves by 0.5 mV in all (0.1 mV at
+VIN with a gain of 4.9), so the third edge reads the steady threshold. The
+second strobe follows the first autozero from the deck's initial condition,
+and its P2 overshoots (+10 mV on the latch input against +4 mV in later
+cycles): it sits 4.5 mV, about 0.9 mV at VIN, above the steady reading. With
+VIN only 1 mV below the threshold, the second strobe then decided 1, and
+THERM was already high when the timed strobe came. The converter and every
+other bench run in steady clocking, where this start-up does not occur.
+
+Fix, in the characterisation deck only: the two samples ahead of the timed
+ones are held 10 mV below the threshold rather than 1 mV below (the deck's
+rail source carries the extra 9 mV and lets go at the same falling edge as
+the step). The timed decisions are unchanged: +1 mV after the step and -1 mV
+one conversion later, and the 10 mV run is as before. The linearity bench
+(design runs, schematic) then gives dnl 0.0159 and inl 0.0341 LSB at slow,
+speed 1, with slice 8's 1 mV decision at 1.057 ns, and at typical, speed 1
+dnl 0.0098 and inl 0.0106 LSB, the figures of the clean-clone run before the
+change (0.010 and 0.011 LSB). Both runs were made before the tap string was
+lengthened (power section above).
+
+The decision bench had the same flaw in a worse form. Its search read the
+second edge, and its timed steps went 1 mV either side of that reading, so
+at slow, speed 1 the step at the third strobe stood only about 0.1 mV over
+the steady threshold. The 1.155 ns of the clean-clone run at 4493b8c was
+therefore the delay at well under 1 mV, and the bench sat on a knife edge:
+with the final ladder and KLU it missed the toggle altogether ("THERM missed
+the toggle at rising edge 3", decision bench, slow, speed 1, schematic). Its
+search now reads the third edge, and its two warm-up samples sit 10 mV below
+the threshold, as in the characterisation deck. The decision bench at every
+corner and speed (design run, schematic, final netlists):
+
+| decision_time | typical | slow | fast |
+|---|---|---|---|
+| speed 1 | 0.699 ns | 1.052 ns | 0.543 ns |
+| speed 0 | 0.695 ns | 1.035 ns | 0.529 ns |
+
+The later search reads cost the bench about 60 % more CPU (search runs of
+2.5 rather than 1.5 periods).
 
 The extracted slice's decisions row of signoff/slice.toml (eight cycles at
 5 mV either side of the tap, 160 MS/s) gave no wrong decision at any corner
@@ -1224,3 +1292,33 @@ wall time and, through shared caches, part of the CPU time are high. The run
 ended in SIGNOFF FAIL for signoff/caurex.toml on the rows above, before they
 were listed as pending, so signoff/slice.toml was run on its own afterwards
 (SIGNOFF PASS, 27 s).
+
+## CI time of the final circuit
+
+Two single-bench comparisons show where CI's CPU went with this issue's
+circuit. Each pair ran at the same time on the same machine, one ngspice
+thread each (`signoff sim`, user plus system time of /usr/bin/time):
+
+| Bench, typical, schematic | Commit 3f69391 (previous landing) | This circuit |
+|---|---|---|
+| converter, 160 MS/s, speed 1 (the transient alone; both runs lacked the encoder's cosim library) | 1183 s | 1313 s |
+| threshold, 3 mismatch samples, speed 1 | 65.2 s for 18 search runs, 3.6 s a run | 60.4 s for 16 search runs, 3.8 s a run |
+
+The converter deck costs 11 % more and each threshold run 5 % more: the
+bootstrap cell has twice the devices, and the split ladder and the VCM
+capacitor add their own.
+
+KLU, which the converter deck already used, was then tried on the other
+transistor decks, each pair again side by side (same tree, with and without
+`klu` on the deck's .option line):
+
+| Bench, schematic | Without KLU | With KLU | Figures |
+|---|---|---|---|
+| threshold, typical, speed 1, 3 samples | 60.4 s | 52.0 s | the same to every printed digit |
+| linearity (model slice decks), typical, speed 1 | 131.9 s | 124.7 s | the same |
+| kickback, typical | 170.1 s | 139.6 s | the same |
+| decision, typical, speed 1 | 32.2 s | 29.0 s | the same |
+| devvolt, fast, four runs | 72.8 s | 70.5 s | the same |
+| power, typical | 495.5 s | failed | the 40 MS/s run's operating point failed (timestep too small) |
+
+KLU is kept on every deck of the table but the power bench.
