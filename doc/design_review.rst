@@ -295,8 +295,10 @@ the design met its row without it).
      - slicewave at three corners, both speeds, taps 1, 8 and 15; the
        1 mV target is met at speed 0 and missed at speed 1 (tap 8:
        +9.1 mV at slow, -1.7 and -1.8 mV at typical and fast); decision
-       at slow 1.155 ns
-     - open
+       at slow 1.052 ns once the decision bench timed its steps about
+       the steady threshold (Run CI at 7de304c); σ at slow, speed 1,
+       1.43 mV
+     - recorded after three attempts; targets missed
    * - 26
      - The bootstrap's top PMOS carries the whole boosted plate across
        its gate oxide, up to 1.85 V at 1.32 V.
@@ -311,16 +313,19 @@ the design met its row without it).
    * - 27
      - Power at 40 MS/s has 0.062 mW of reserve before the drawn wire.
      - serious
-     - A tap string of 2.4 kohm alone at SPEED = 0 and a fast string
-       switched in at SPEED = 1; top-level wire at the 42.2 um pitch.
-     - power_40 1.050 mW (reserve 0.14997 mW); power_160 3.958 mW
-     - open, 30 nW short of the 0.15 mW reserve
+     - A tap string alone at SPEED = 0 (2.6 kohm after the first
+       landing's 2.4 kohm left the reserve 30 nW short) and a fast
+       string switched in at SPEED = 1; top-level wire at the 42.2 um
+       pitch.
+     - power_40 1.042 mW (reserve 0.158 mW); power_160 3.952 mW (Run
+       CI at 7de304c)
+     - met
    * - 28
      - CI's CPU may not rise with the new bench and its fault.
      - serious
      - The threshold searches take their probes from a prior centred
-       near the tap, with the same grid and figures, which pays for the
-       device-voltage bench and its fault.
-     - CI's time and CPU minutes in the closing note; ci_time in
-       signoff/pending
-     - open
+       near the tap, with the same grid and figures, and KLU on every
+       slice deck, with the same figures in 3 to 18 % less CPU.
+     - Run CI at 7de304c: 52.2 min and 269 CPU minutes, against 32.6 min
+       and 171 CPU minutes at 3f69391; ci_time in signoff/pending
+     - open: CI's CPU rose

@@ -83,23 +83,23 @@ an extracted layout (open items below).
 | Row | Condition | typical | slow | fast | Limit | From |
 |---|---|---|---|---|---|---|
 | threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 1.09 mV | 1.43 mV | 1.34 mV | at most 3.0 mV | schematic |
-| threshold_sigma | same, speed 0 | 0.79 mV | 0.67 mV | 1.04 mV | at most 3.0 mV | schematic |
-| threshold_sigma_stretch | the same runs | 1.09 / 0.79 mV | 1.43 / 0.67 mV | 1.34 / 1.04 mV | at most 1.5 mV (stretch) | schematic |
-| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.70 ns | 1.15 ns | 0.54 ns | at most 1.5 ns | schematic |
+| threshold_sigma | same, speed 0 | 0.79 mV | 0.69 mV | 1.04 mV | at most 3.0 mV | schematic |
+| threshold_sigma_stretch | the same runs | 1.09 / 0.79 mV | 1.43 / 0.69 mV | 1.34 / 1.04 mV | at most 1.5 mV (stretch) | schematic |
+| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.70 ns | 1.05 ns | 0.54 ns | at most 1.5 ns | schematic |
 | decision_time | same, speed 0 | 0.69 ns | 1.03 ns | 0.53 ns | at most 1.5 ns | schematic |
 | preamp_gain | preamp bench, Cc and the latch as load, speed 1 | 8.01 | 9.12 | 6.66 | at least 6 V/V | schematic |
 | preamp_gain | same, speed 0 | 9.89 | 11.06 | 8.55 | at least 6 V/V | schematic |
 | preamp_gain_low_supply (own row) | ff, 1.08 V, 85 C; speed 1, speed 0 | | | 6.52 / 7.59 | at least 6 V/V | schematic |
-| device_voltage (own row) | devvolt bench, largest Vgs, Vgd or Vds of any MOS, taps 1 and 15, both speeds, VIN at both rails | | | 1.573 V | at most 1.65 V | schematic |
-| kickback | kickback bench, tap error before the reference sampling edge, VIN rail to rail, 160 MS/s | 0.84 mV | 1.38 mV | 0.29 mV | at most 2.0 mV | schematic |
+| device_voltage (own row) | devvolt bench, largest Vgs, Vgd or Vds of any MOS, taps 1 and 15, both speeds, VIN at both rails | | | 1.574 V | at most 1.65 V | schematic |
+| kickback | kickback bench, tap error before the reference sampling edge, VIN rail to rail, 160 MS/s | 0.93 mV | 1.49 mV | 0.33 mV | at most 2.0 mV | schematic |
 | function_typical, function | converter bench, largest code error over 128 conversions of a -0.5 dBFS sine at 61/128 of 160 MHz | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | schematic |
 | sndr | the same records | 25.78 dB | 26.16 dB | 25.82 dB | at least 23.5 dB | schematic |
 | sndr_250_stretch | the same at 250 MS/s | 26.03 dB | | | at least 23.5 dB (stretch) | schematic |
-| power_160 | power bench, all supplies and references, 160 MS/s | 3.958 mW | | | at most 4.0 mW | schematic |
-| power_40 | power bench, 40 MS/s | 1.050 mW | | | at most 1.2 mW | schematic |
-| dnl | linearity bench, clocked ramp of 256 conversions an LSB, speed 1 / speed 0 | 0.010 / 0.017 LSB | no value / 0.019 LSB | 0.022 / 0.021 LSB | at most 0.5 LSB | model |
-| inl | the same ramps, endpoint fit, speed 1 / speed 0 | 0.011 / 0.024 LSB | no value / 0.017 LSB | 0.018 / 0.028 LSB | at most 0.5 LSB | model |
-| yield | yield bench, 1000 draws, no missing code and INL at most 0.5 LSB, speed 1 / speed 0 | | no value / 100 % | | at least 99 % | model |
+| power_160 | power bench, all supplies and references, 160 MS/s | 3.952 mW | | | at most 4.0 mW | schematic |
+| power_40 | power bench, 40 MS/s | 1.042 mW | | | at most 1.2 mW | schematic |
+| dnl | linearity bench, clocked ramp of 256 conversions an LSB, speed 1 / speed 0 | 0.013 / 0.014 LSB | 0.013 / 0.017 LSB | 0.016 / 0.019 LSB | at most 0.5 LSB | model |
+| inl | the same ramps, endpoint fit, speed 1 / speed 0 | 0.012 / 0.021 LSB | 0.031 / 0.014 LSB | 0.014 / 0.030 LSB | at most 0.5 LSB | model |
+| yield | yield bench, 1000 draws, no missing code and INL at most 0.5 LSB, speed 1 / speed 0 | | 100 / 100 % | | at least 99 % | model |
 | model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.203 dB | | | at most 1.0 dB | model and schematic |
 | encoder_bench | Verilator bench around the model: every code, 240 single bubbles, reset | 0 failures | | | 0 | logic |
 | encoder_reset | Icarus reset test, THERM at X, Z or toggling | 0 unknown bits | | | 0 | logic |
@@ -108,18 +108,18 @@ an extracted layout (open items below).
 | encoder_route | detailed-router violations | 0 | | | 0 | routed |
 
 The model benches print more than their row. At the worst draw of the yield
-bench INL is 0.25 LSB (speed 1) and 0.12 LSB (speed 0). The agreement bench
-gives 25.98 dB on transistors and 26.04 dB from the model, with 18 of 128
+bench INL is 0.32 LSB (speed 1) and 0.14 LSB (speed 0). The agreement bench
+gives 25.78 dB on transistors and 25.58 dB from the model, with 13 of 128
 codes different. The encoder's slacks are those of the slow corner for setup
 (0.98 ns; 1.59 ns at fast) and of the fast corner for hold (0.10 ns; 0.26 ns
 at slow).
 
 Runs:
 
-- Run CI: a clean-clone `bash .ci/run` with an empty HOME at commit 4493b8c on 8 cores, 2026-12-26 (report in build/signoff/caurex). Its dnl, inl and yield at slow, speed 1 gave no value (the model's characterisation missed its 1 mV decision step there), and those three rows stand in signoff/pending.
+- Run CI: a clean-clone `bash .ci/run` with an empty HOME at commit 7de304c on 8 cores, 2026-12-26 (report in build/signoff/caurex), SIGNOFF PASS for signoff/caurex.toml and signoff/slice.toml.
 - Run C40: `make converter40` (`signoff sim signoff/caurex.toml converter --at speed=0 --at fclk_mhz=40` at each corner), schematic, at commit e44961c, 2026-12-25, before the P1E clamp change; not run again since. It also gave SNDR 26.10, 25.87 and 25.94 dB and a largest code error of 1 LSB at typical, slow and fast at 40 MS/s.
-- Run M: the memory runs of `make budget` (`signoff sim design/budget.toml memory --schematic` at taps 1, 8 and 15, both speeds, each corner), on the netlists of commit ba95fe8, 2026-12-26.
-- Run D: `signoff sim design/budget.toml overdrive --corner typical --at speed=1 --at overdrive=0.0003,0.001,0.003,0.01,0.03`, schematic, on the netlists of commit 4493b8c, 2026-12-26.
+- Run M: the memory runs of `make budget` (`signoff sim design/budget.toml memory --schematic` at taps 1, 8 and 15, both speeds, each corner), on the netlists of commit ba95fe8, 2026-12-26, before the tap string went to 2.6 kohm; the same runs at slow, speed 1 on the final netlists give 1.14 mV at tap 15 again.
+- Run D: `signoff sim design/budget.toml overdrive --corner typical --at speed=1 --at overdrive=0.0003,0.001,0.003,0.01,0.03`, schematic, on the netlists of commit 7de304c, 2026-12-26 (`make datasheet` on the clean clone of Run CI).
 
 ## Model
 
@@ -144,19 +144,19 @@ not a measured figure.
 
 | Figure (Run CI, linearity bench) | typical s1 / s0 | slow s1 / s0 | fast s1 / s0 |
 |---|---|---|---|
-| tap 1 moved inward by the ladder's ends and the reference sources | 11.4 / 4.6 mV | no value / 5.6 mV | 12.1 / 4.7 mV |
-| offset at taps 1, 8, 15, speed 1 | -0.47, -0.46, -0.47 mV | no value | -0.78, -1.09, -1.09 mV |
-| offset at taps 1, 8, 15, speed 0 | -0.46, -1.06, -1.09 mV | -0.15, -0.43, -0.46 mV | -0.78, -1.69, -1.71 mV |
-| decision time at 1 mV, tap 8 | 0.70 / 0.70 ns | no value / 1.04 ns | 0.53 / 0.54 ns |
-| latch time constant tau | 38 / 42 ps | no value / 75 ps | 29 / 30 ps |
-| input-referred noise estimate | 0.45 / 0.40 mV rms | no value / 0.36 mV rms | 0.50 / 0.45 mV rms |
+| tap 1 moved inward by the ladder's ends and the reference sources | 11.1 / 4.3 mV | 11.7 / 5.4 mV | 11.8 / 4.4 mV |
+| offset at taps 1, 8, 15, speed 1 | -0.47, -0.46, -0.47 mV | -1.40, +0.48, +0.47 mV | -0.78, -1.09, -1.09 mV |
+| offset at taps 1, 8, 15, speed 0 | -0.46, -1.06, -1.09 mV | -0.15, -0.43, -0.46 mV | -0.78, -1.68, -1.71 mV |
+| decision time at 1 mV, tap 8 | 0.70 / 0.70 ns | 1.05 / 1.04 ns | 0.53 / 0.54 ns |
+| latch time constant tau | 38 / 42 ps | 70 / 75 ps | 29 / 30 ps |
+| input-referred noise estimate | 0.45 / 0.40 mV rms | 0.40 / 0.36 mV rms | 0.50 / 0.45 mV rms |
 | largest memory term at taps 1, 8, 15 (Run M) | 0.08 / 0.06 mV | 1.14 / 0.08 mV | 0.06 / 0.04 mV |
 
 The steady searches resolve 0.3 mV. Run M resolves the memory term to 0.03
 mV; the agreement bench, at typical and speed 1, resolves it to 0.19 mV and
 found 0.09 mV at each characterised tap. The yield bench adds mismatch from
-20 seeded transistor runs of slice 8 with its tap (offset sigma 1.28 mV at
-speed 1 and 0.70 mV at speed 0) and 20 seeded runs of the ladder (0.34 % a
+20 seeded transistor runs of slice 8 with its tap (offset sigma 1.55 mV at
+speed 1 and 0.80 mV at speed 0) and 20 seeded runs of the ladder (0.34 % a
 segment), and draws 1000 converters from them.
 
 ## Encoder
@@ -189,10 +189,8 @@ Output spectrum of 128 coherent conversions at 160 MS/s, typical, schematic
 
 ![DNL and INL](plots/linearity.png)
 
-DNL and INL of the model's clocked ramp at every corner and speed (linearity
-bench of the previous landing's CI run, at commit 3f69391, before the
-bootstrap change; this landing's run has no record at slow, speed 1, so the
-plot was not redrawn).
+DNL and INL of the model's clocked ramp at every corner and speed (Run CI,
+linearity bench).
 
 ![Threshold error](plots/threshold.png)
 
@@ -216,9 +214,8 @@ Every figure above is from the schematic or the model. The specification
 holds threshold_sigma and decision_time on the extracted slice; after three
 layout attempts the extraction moves the threshold by +6 to +16 mV, so these
 two rows stand in signoff/pending with their attempts in the design notes.
-At slow, speed 1 the model's characterisation misses its 1 mV decision step,
-so dnl, inl and yield have no value there and are pending. Each tap against
-VCM at the reference sampling edge reads 0.3 to 5.3 mV in the kickback bench
+Each tap against
+VCM at the reference sampling edge reads 0.3 to 5.4 mV in the kickback bench
 against a 2 mV design target, and CI's time is over its budget; both are
 pending too. The macro holds 20 pF of cap_cmim on VCM (four 57.7 x 57.7 um
 plates, 13,300 um2) in the ladder block.

@@ -1322,3 +1322,34 @@ transistor decks, each pair again side by side (same tree, with and without
 | power, typical | 495.5 s | failed | the 40 MS/s run's operating point failed (timestep too small) |
 
 KLU is kept on every deck of the table but the power bench.
+
+The clean-clone `bash .ci/run` at commit 7de304c (8 cores, empty HOME, no
+other run on the machine) ended in SIGNOFF PASS for both configurations and
+took 52.2 min and 269 CPU minutes (16062 s user, 102 s system). The spec
+check of signoff/caurex.toml took 2562 s and its faults 482 s. The table sums
+each bench's runs from the first file of a run folder to its last, which is
+wall time while up to eight runs shared the machine:
+
+| Bench | Runs | Minutes in all | Each run | Same sum at 3f69391 |
+|---|---|---|---|---|
+| converter | 4 | 100.1 | 25.0 min | 56.1 |
+| threshold | 180 | 60.0 | 20.0 s | 46.3 |
+| agreement | 1 | 26.2 | 26.2 min | 14.0 |
+| yield | 2 | 19.9 | 10.0 min | 15.0 |
+| linearity | 6 | 16.1 | 2.7 min | 11.4 |
+| ladder_segment fault (linearity) | 6 | 15.9 | 2.7 min | 10.8 |
+| power | 2 | 9.2 | 4.6 min | 5.5 |
+| kickback | 3 | 6.9 | 2.3 min | 5.3 |
+| decision | 6 | 5.2 | 52 s | 2.2 |
+| flow | 1 | 1.7 | 1.7 min | 1.5 |
+| devvolt and its bootstrap_gate fault | 8 | 2.8 | 21 s | |
+| encoder, preamp, speed_polarity and encoder_bubble faults | 16 | 0.7 | | 0.3 |
+
+Side by side on a lightly loaded machine the converter deck costs 11 % more
+than at 3f69391 (table above), but in CI each converter run took 79 % longer.
+The runs of CI share the machine's caches and memory with seven others, and
+the larger netlists (bootstraps, split ladder) suffer more from it; that was
+not measured on its own. The agreement bench starts last and ends last, so
+it sets CI's wall time. CI's CPU rose against both the previous landing
+(171 CPU minutes) and the first run of this issue (228 CPU minutes at
+4493b8c, with design runs beside it); ci_time stays pending.
