@@ -15,6 +15,7 @@ vvin vinsource 0 {0.35+tapindex*0.03125}
 save v(vdd) v(clk) v(strobe) v(p2b) v(p1e) v(p1s) v(therm)
 + v(xslice.inp) v(xslice.inm) v(xslice.outp) v(xslice.outn) v(xslice.latp) v(xslice.latn)
 + v(vin) v(tap) v(vcm) v(xslice.xsampler.bottom) v(xslice.xsampler.bottomdummy) v(p2h) v(xslice.xsampler.tapgate) v(xvinboot.top) v(xvinboot.bot) v(xslice.xsampler.xboot.top) v(xslice.xsampler.xboot.bot)
++ v(p1b) v(p1eh) v(p1ebd) v(p1sb) v(strobeb) v(xslice.xlatch.dip) v(xslice.xlatch.din) v(xslice.decidep) v(xslice.decidem) v(xslice.xlatch.tail1) v(xslice.xlatch.tail2) v(xslice.done) v(xslice.xsr.qbar) v(xslice.xsr.qint) v(xslice.xsr.n1) v(xslice.xsr.n2) v(xslice.xsampler.xboot.phi) v(xslice.xsampler.xboot.phibd) v(xslice.xsampler.xboot.topgate) v(xslice.xsampler.xboot.kick) v(xslice.xsampler.xboot.mid) v(xslice.xsampler.xboot.low) v(xslice.xlatch.donemida) v(xslice.xlatch.donemidb) v(xslice.xsr.qbuf) v(xslice.xpreamp.tail) v(xslice.xpreamp.midp) v(xslice.xpreamp.midm)
 
 * THREE RUNS
 * VIN 1 mV above the tap, 1 mV below, and on it; each is read at the third strobe
@@ -77,6 +78,10 @@ while run lt 3
     echo "lat_cm_mv = $&cmmv"
     wrdata slicewave.txt v(clk) v(strobe) v(p2b) v(p1e) v(p1s) v(therm) v(xslice.inp) v(xslice.inm) v(xslice.outp) v(xslice.outn) v(xslice.latp) v(xslice.latn)
     wrdata slicenodes.txt v(vin) v(tap) v(vcm) v(xslice.xsampler.bottom) v(xslice.xsampler.bottomdummy) v(p2h) v(xslice.xsampler.tapgate) v(xvinboot.top) v(xvinboot.bot) v(xslice.xsampler.xboot.top) v(xslice.xsampler.xboot.bot)
+    wrdata slicelatch_above.txt v(p1b) v(p1eh) v(p1ebd) v(p1sb) v(strobeb) v(xslice.xlatch.dip) v(xslice.xlatch.din) v(xslice.decidep) v(xslice.decidem) v(xslice.xlatch.tail1) v(xslice.xlatch.tail2) v(xslice.done) v(xslice.xsr.qbar) v(xslice.xsr.qint) v(xslice.xsr.n1) v(xslice.xsr.n2) v(xslice.xsampler.xboot.phi) v(xslice.xsampler.xboot.phibd) v(xslice.xsampler.xboot.topgate) v(xslice.xsampler.xboot.kick) v(xslice.inp) v(xslice.inm) v(xslice.outp) v(xslice.outn) v(xslice.latp) v(xslice.latn) v(xslice.xsampler.xboot.mid) v(xslice.xsampler.xboot.low) v(xslice.xlatch.donemida) v(xslice.xlatch.donemidb) v(xslice.xsr.qbuf) v(xslice.xpreamp.tail) v(xslice.xpreamp.midp) v(xslice.xpreamp.midm)
+  end
+  if run eq 1
+    wrdata slicelatch_below.txt v(p1b) v(p1eh) v(p1ebd) v(p1sb) v(strobeb) v(xslice.xlatch.dip) v(xslice.xlatch.din) v(xslice.decidep) v(xslice.decidem) v(xslice.xlatch.tail1) v(xslice.xlatch.tail2) v(xslice.done) v(xslice.xsr.qbar) v(xslice.xsr.qint) v(xslice.xsr.n1) v(xslice.xsr.n2) v(xslice.xsampler.xboot.phi) v(xslice.xsampler.xboot.phibd) v(xslice.xsampler.xboot.topgate) v(xslice.xsampler.xboot.kick) v(xslice.inp) v(xslice.inm) v(xslice.outp) v(xslice.outn) v(xslice.latp) v(xslice.latn) v(xslice.xsampler.xboot.mid) v(xslice.xsampler.xboot.low) v(xslice.xlatch.donemida) v(xslice.xlatch.donemidb) v(xslice.xsr.qbuf) v(xslice.xpreamp.tail) v(xslice.xpreamp.midp) v(xslice.xpreamp.midm)
   end
   let run = run + 1
 end

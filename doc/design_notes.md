@@ -1353,3 +1353,66 @@ not measured on its own. The agreement bench starts last and ends last, so
 it sets CI's wall time. CI's CPU rose against both the previous landing
 (171 CPU minutes) and the first run of this issue (228 CPU minutes at
 4493b8c, with design runs beside it); ci_time stays pending.
+
+## Symmetry in mV at VIN
+
+layout/symmetry.py now refers each p/n coupling difference of the extracted
+slice to VIN. A row is the difference times the swing of the third net over
+the window in which the pair floats, over the node's capacitance, over the
+gain ahead of the node. The windows run from the end of P1E to the strobe for
+inp/inm, from the end of P1E to the decision for outp/outn and latp/latn, and
+from the strobe to the decision for dip/din and the decide nodes, which are
+held until the strobe. The decision is the instant the decide nodes are VDD/10
+apart on the run 1 mV above the tap. The sum over all pairs must stay within 1 mV. Quiet nets (those that
+move less than 50 mV in the window) keep their fF limits, and so do dip/din
+to the decide nodes. A net the script has no swing for is charged the largest
+swing of the slice, 1.66 V on p1eh, and that bound is added to the sum.
+
+The constants come from two schematic runs at typical, speed 1, tap 8:
+
+- `signoff sim design/budget.toml slicewave --schematic --corner typical
+  --samples 0 --at speed=1 --out build/sw`. The deck now also writes the latch,
+  SR, clock and bootstrap nodes of the runs 1 mV above and below the tap, and
+  `python3 design/symmetry_swings.py build/sw/spec/slicewave/typical_speed_1.0`
+  prints each net's swing per window and the gain of each pair. P1E ends at
+  13.44 ns, the strobe follows at 16.03 ns and the decision at 16.30 ns. The
+  gains are 0.670 at inp, 5.31 at outp and 4.38 at latp at the strobe, and
+  -22.4 at dip and 63.7 at the decide nodes at the decision. The largest
+  swings are p1eh -1.66 V, tapgate -1.51 V and p2h +1.43 V.
+- `signoff sim design/budget.toml nodecap --schematic --corner typical
+  --samples 0 --at speed=1 --out build/nodecap`, a new bench that holds the
+  slice at the integration state and reads each node's capacitance from the
+  probe current at 10 MHz. It gives 208.4 fF at inp, 52.6 fF at outp, 68.7 fF
+  at latp, 35.3 fF at dip and 56.0 fF at decidep, devices only.
+
+On inp and latp the wire divides the signal as much as the disturbance, so a
+difference there costs the same whatever the wire. On the preamp inputs 1 fF
+against a net that swings 1 V is 7.2 mV at VIN, so p2h at 0.5 fF is 5.1 mV
+(the plan estimated 5 mV). On latp/latn the strobe at 0.2 fF is 0.80 mV (the
+plan estimated 1.0 to 1.3 mV). At today's dip node the same model gives
+0.92 mV of threshold per fF of supply load difference, from a 1.04 V fall of
+dip by the decision, where symmetrising the first drawing's extraction gave
+about 1.25 mV.
+
+Today's drawing (`make layout`, `signoff run signoff/slice.toml` with SIGNOFF
+PASS, then `signoff extract signoff/slice.toml --to build/extracted` and
+`python3 layout/symmetry.py`) fails, as expected before the redraw:
+
+| Figure | Today's extraction | Target |
+|---|---|---|
+| sum at VIN | -2.30 mV | within 1 mV |
+| inp/inm, outp/outn, latp/latn, dip/din, decide | +0.03, +0.61, -2.51, -0.16, -0.26 mV | |
+| bound from nets of unknown swing (resistor joints on the preamp outputs that reach no named net) | 0.07 mV | |
+| couplings over their fF limit | 12 | 0 |
+| wire on dip, din, decidep, decidem | 16.0, 14.5, 15.2, 14.6 fF | 5 fF each |
+| wire on qbar, qint, n1, n2, qbuf | 9.4, 13.3, 3.6, 4.0, 8.8 fF | 5 fF each |
+| wire on outp, outn beyond devices and Cc | 45.5, 44.5 fF | 5 fF each |
+
+Most of the sum is on latp/latn: its couplings to din and dip differ by 0.31
+and 0.20 fF (-1.01 and -0.67 mV at VIN, dip and din fall about 1 V before the
+decision), and the strobe reaches latn 0.16 fF more than latp (-0.63 mV). The
+fF limits fail on inp to VSS (1.9 fF), inp to outp against inm to outn (1.3
+fF), each input to the other side's bottom plate (1.1 fF), dip to VSS and VDD
+(1.2 and 0.2 fF) and dip/din to the decide nodes (0.5 and 0.4 fF), among
+others. The swings and gains are the schematic's at typical only. The slow
+corner, where the plan judges the drawing first, has not been run for them.
