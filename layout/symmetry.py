@@ -20,6 +20,7 @@ VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnum])?f?$
 Pair = namedtuple("Pair", "positive negative window device_ff gain behind_capacitor")
 PAIRS = [
     Pair("inp", "inm", "autozero_to_strobe", 208.4, 0.670, True),  # Cs 150 fF, gate and Miller
+    # RL pulls a disturbed output back within the window, so this row is an upper bound
     Pair("outp", "outn", "autozero_to_decision", 52.6, 5.310, False),  # devices and Cc into the latch gate
     Pair("latp", "latn", "autozero_to_decision", 68.7, 4.384, True),  # Cc, latch gate, clamps
     Pair("xlatch_dip", "xlatch_din", "strobe_to_decision", 35.3, -22.38, False),

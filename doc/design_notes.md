@@ -1416,3 +1416,5 @@ fF), each input to the other side's bottom plate (1.1 fF), dip to VSS and VDD
 (1.2 and 0.2 fF) and dip/din to the decide nodes (0.5 and 0.4 fF), among
 others. The swings and gains are the schematic's at typical only. The slow
 corner, where the plan judges the drawing first, has not been run for them.
+The outp/outn rows take a disturbance as lasting to the decision, although
+RL pulls the outputs back within the window, so they are an upper bound.
