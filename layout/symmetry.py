@@ -27,7 +27,7 @@ PAIRS = [
     Pair("decidep", "decidem", "strobe_to_decision", 56.0, 63.66, False),
 ]
 MIRRORS = [("xsampler_bottom", "xsampler_bottomdummy"), ("xsr_qbar", "xsr_qint"), ("xsr_n1", "xsr_n2"),
-           ("xpreamp_midp", "xpreamp_midm")]  # named alike, not judged
+           ("xpreamp_midp", "xpreamp_midm"), ("xlatch_donemida", "xlatch_donemidb")]  # named alike, not judged
 
 # SWINGS
 # Change of each net, in volts, from the start of a window to its end on the slicewave run 1 mV above

@@ -112,17 +112,11 @@ def test_garbled_file_cannot_run(measure):
     assert "cannot read the value 'ten'" in lines[-1]
 
 
-def test_pair_without_capacitors_cannot_run(measure, tmp_path):
+@pytest.mark.parametrize("old, new, net", [("decidem", "other", "decidem"), ("Cw42 xsr_qbuf vss 1f\n", "", "xsr_qbuf")],
+                         ids=["pair net", "sr node"])
+def test_net_without_capacitors_cannot_run(measure, tmp_path, old, new, net):
     netlist = tmp_path / "slice.spice"
-    netlist.write_text((CASES / "symmetry_matched.spice").read_text().replace("decidem", "other"))
+    netlist.write_text((CASES / "symmetry_matched.spice").read_text().replace(old, new))
     status, lines = measure(netlist)
     assert status == 2
-    assert lines[-1] == "symmetry CANNOT RUN: no capacitors on decidem"
-
-
-def test_missing_sr_node_cannot_run(measure, tmp_path):
-    netlist = tmp_path / "slice.spice"
-    netlist.write_text((CASES / "symmetry_matched.spice").read_text().replace("Cw42 xsr_qbuf vss 1f\n", ""))
-    status, lines = measure(netlist)
-    assert status == 2
-    assert lines[-1] == "symmetry CANNOT RUN: no capacitors on xsr_qbuf"
+    assert lines[-1] == f"symmetry CANNOT RUN: no capacitors on {net}"

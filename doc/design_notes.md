@@ -391,6 +391,87 @@ threshold returns to the schematic's -1.1 mV, so the devices and the matching
 structures are sound. What remains is hand-drawn Metal1 and Metal2 inside the
 latch, its done gate and the SR stage, in place of the generic tracks.
 
+## Slice layout: attempt 4, mirrored half-cells
+
+The fourth drawing draws the latch and the SR stage as one block of
+half-cells. The p-side half-cell holds four rows (latch PMOS, latch NMOS, SR
+NMOS, SR PMOS) and is placed a second time mirrored about the column axis, so
+every n-side device and wire is the image of its p-side twin. The latch's
+input pair sits on the axis as A B B A between dummies, and each tail is split
+in two halves, one in each half-cell. The latch rows share one channel of
+Metal4 straps and the SR rows a second one. Each net has a strap at a level
+written in the script, each pair runs between two VSS straps, and sources on a
+supply join a Metal1 rail along their row instead of a strap. The
+cross-coupled NMOS sit in the SR stage's NMOS row beside the axis, and the
+decide nodes reach that channel on two mirrored Metal5 lines. The buffer on
+qint is beyond the n side's end.
+
+The sampler, preamp, Cc and clamp rows are unchanged and still go through the
+channel and trunk router, and latp and latn reach the block on the router's
+trunks. The input pair is not yet a cross-quad.
+
+The slice is 42.45 x 200.1 um, against 42.15 x 213.4 um for attempt 3 at
+the same circuit. `signoff run signoff/slice.toml` passes DRC, LVS and extraction,
+and `make rules` passes LU.b and the wide-metal check. The decisions row gives
+0 wrong decisions at typical and fast and 4 at slow, where THERM stays at 1.
+Attempt 3 passes that row at all three corners.
+
+The table gives the extracted capacitance on each node, the sum of every
+capacitor on the net in the extraction of `signoff run signoff/slice.toml`.
+
+| Net | Attempt 3 (fF) | Attempt 4 (fF) |
+|---|---|---|
+| dip / din | 16.0 / 14.5 | 17.7 / 16.9 |
+| decidep / decidem | 15.2 / 14.6 | 16.8 / 17.3 |
+| qbar / qint | 9.4 / 13.3 | 9.6 / 12.3 |
+| n1 / n2 | 3.6 / 4.0 | 3.8 / 3.9 |
+| qbuf | 8.8 | 4.7 |
+| done | 14.2 | 17.0 |
+| latp / latn | 17.3 / 15.9 | 19.1 / 17.9 |
+| outp / outn | 45.5 / 44.5 | 45.5 / 44.5 |
+
+The totals miss the 5 fF targets as widely as before, but the p/n
+differences inside the latch have shrunk. Dip and din now differ by 0.84 fF
+where they differed by 1.49 fF, and layout/symmetry.py (its fF comparison,
+before the change to mV at VIN) finds none of the latch's couplings over its
+limit. The six that remain over it are on inp/inm, the preamp's midpoints and
+latp/latn against the preamp outputs, all in the rows the router still joins.
+The excess wire comes from the channels. Every terminal reaches its strap on a
+stub across the channel, so the drain, source and gate stubs of a device run
+side by side for up to about 10 um. Moving the supply sources onto rails took
+about 2 fF off dip and off each decide node, and moving the cross-coupled NMOS
+beside the SR stage another 9 fF off each decide node. The 5 fF targets need
+Metal1 and Metal2 between neighbouring devices in place of the straps.
+
+A cross-quad of the input pair was also drawn and extracted. It put one unit
+of xminp in an NMOS corner of the latch's PMOS row beside the axis and one of
+xminn under it in the NMOS row, with the mirror image on the other side. Dip
+and din came out equal within 0.02 fF, but at 23.6 fF each, with the decide
+nodes at 20.3 fF and the slice 44.9 um wide, and the threshold bench below
+gave -1.7 and -2.3 mV at typical for two orders of the latch channel's straps
+and no threshold within 10 mV at slow. The drawing keeps A B B A for now.
+
+The threshold bench ran on the extracted slice with `signoff sim` of a copy of
+signoff/caurex.toml that lists the slice's layout, at tap 8, speed 1 and
+without mismatch. Its error_mv is -0.78 mV at typical and at fast and
++4.84 mV at slow. Attempt 3 on the same runs gives +3.28 mV at typical,
++4.53 mV at fast and no threshold within 10 mV at slow. The decision bench on the extracted slice at slow, speed 1, misses the
+toggle at the fourth rising edge with either drawing.
+
+The failing decisions row points at the rows still joined by the router. Its
+deck at slow, run again with latp and latn saved, shows the latch input at the
+strobe for VIN 5 mV below the tap at -28 mV on the schematic, +7.1 mV on
+attempt 3 and +6.8 mV on attempt 4 (+20, +30 and +29 mV with VIN above). Both
+drawings shift the latch input by about 22 mV against the schematic there and
+pass on only half of the schematic's step. Attempt 3's latch still resolved
++7 mV as a 0, through an offset of its own the other way, and the more
+symmetric latch of attempt 4 no longer does.
+
+Attempt 4 did not land. It fails the decisions row at slow, which attempt 3
+meets, so build/gds/slice.gds is still drawn by attempt 3; the script of
+attempt 4 is kept on the branch core-redraw. The next drawing replaces the
+router in the preamp, Cc and sampler rows.
+
 ## Crossings
 
 `make crossings` runs the shortest benches at the crossings that the
