@@ -4,7 +4,7 @@ import re
 import pya
 
 ROOT = os.getcwd()
-BLOCK = globals().get("block", "slice")  # klayout -rd block=latch draws one block alone
+BLOCK = globals().get("block", "slice")  # klayout -rd block=preamp draws one block alone
 OUTPUT = os.path.join(ROOT, "build", "gds", f"{BLOCK}.gds")
 GRID = 0.005
 
@@ -74,7 +74,7 @@ def flatten(name, nets, params, path, found):
     return part["ports"]
 
 
-PREFIXES = {"slice": "", "sampler": "xsampler.", "preamp": "xpreamp.", "coupling": "xcoupling.", "latch": "xlatch.", "srlatch": "xsr."}
+PREFIXES = {"slice": "", "sampler": "xsampler.", "preamp": "xpreamp.", "coupling": "xcoupling."}
 if BLOCK not in PREFIXES:
     raise LayoutError(f"no block {BLOCK}; the blocks are {', '.join(PREFIXES)}")
 PREFIX = PREFIXES[BLOCK]
@@ -106,19 +106,45 @@ FLOORPLAN = [
            "~xpreamp.xmbleedmslow", "~xpreamp.xmbleedmfast", "~xpreamp.xmbypassm"]),
     ("res", [("xpreamp.xrloadp", "xpreamp.xrloadm"), ("xpreamp.xrslowp", "xpreamp.xrslowm")]),
     ("cap", [("xcoupling.xccp", "xcoupling.xccn")]),
-    ("p", ["xcoupling.xmclamppp", "xlatch.xmprep", "xlatch.xmdonepa", "xlatch.xmdonepb", "~xlatch.xmdonepd",
-           "~xlatch.xmdonepc", "~xlatch.xmpren",
-           "~xcoupling.xmclampnp"]),
-    ("n", ["xcoupling.xmclamppn", ("xlatch.xminp", "xlatch.xminn"), "~xcoupling.xmclampnn"]),
-    ("n", ["xlatch.xmresetp", "xlatch.xmregpn", "xlatch.xmdonena", ["xlatch.xmtail1"], "~xlatch.xmdonenb",
-           "~xlatch.xmregnn", "~xlatch.xmresetn"]),
-    ("p", ["xlatch.xmregpp", ["xlatch.xmtail2"], "~xlatch.xmregnp"]),
-    ("p", ["xsr.xmp1b", "xsr.xmp1a", "~xsr.xmp2a", "~xsr.xmp2b", "xsr.xmbufp1", "xsr.xmbufp2"]),
-    ("n", ["xsr.xmn1b", "xsr.xmn1a", "~xsr.xmn2a", "~xsr.xmn2b", "xsr.xmbufn1", "xsr.xmbufn2"]),
+    ("p", ["xcoupling.xmclamppp", "~xcoupling.xmclampnp"]),
+    ("n", ["xcoupling.xmclamppn", "~xcoupling.xmclampnn"]),
+    ("block", ["latch"]),
 ]
 
 
+# LATCH AND SR STAGE
+# The p-side half-cell is listed from its outer end to the axis; its mirror image carries the twin of
+# every device and net. The tails are split in halves, one in each half-cell.
+HALF_P = ["xsr.xmp1a", "xsr.xmp1b", "xlatch.xmprep", "xlatch.xmdonepa", "xlatch.xmdonepb", "xlatch.xmregpp",
+          "xlatch.xmtail2"]
+HALF_N = ["xsr.xmn1a", "xsr.xmn1b", "xlatch.xmdonena", "xlatch.xmresetp", "xlatch.xmregpn", "xlatch.xmtail1"]
+TWIN_DEVICES = {"xsr.xmp1a": "xsr.xmp2a", "xsr.xmp1b": "xsr.xmp2b", "xlatch.xmprep": "xlatch.xmpren",
+                "xlatch.xmdonepa": "xlatch.xmdonepc", "xlatch.xmdonepb": "xlatch.xmdonepd",
+                "xlatch.xmregpp": "xlatch.xmregnp", "xsr.xmn1a": "xsr.xmn2a", "xsr.xmn1b": "xsr.xmn2b",
+                "xlatch.xmdonena": "xlatch.xmdonenb", "xlatch.xmresetp": "xlatch.xmresetn",
+                "xlatch.xmregpn": "xlatch.xmregnn", "xlatch.xmtail2": "xlatch.xmtail2", "xlatch.xmtail1": "xlatch.xmtail1"}
+TWIN_NETS = {"decidep": "decidem", "xlatch.dip": "xlatch.din", "xlatch.donemida": "xlatch.donemidb",
+             "xsr.n1": "xsr.n2", "xsr.qbar": "xsr.qint", "latp": "latn"}
+TWIN_NETS |= {value: key for key, value in TWIN_NETS.items()}
+BUFFER_P = ["xsr.xmbufp1", "xsr.xmbufp2"]
+BUFFER_N = ["xsr.xmbufn1", "xsr.xmbufn2"]
+INPUT_PAIR = ("xlatch.xminp", "xlatch.xminn")
+LATCH_DEVICES = (HALF_P + HALF_N + [TWIN_DEVICES[name] for name in HALF_P + HALF_N if "tail" not in name]
+                 + BUFFER_P + BUFFER_N + list(INPUT_PAIR))
+
+# Metal4 straps in the channel between the PMOS and the NMOS row, numbered from the top. Nets on one
+# number share a level at separate places. The pairs sit between VSS shields, so each side has the same
+# neighbours.
+STRAPS = {"latp": 0, "latn": 1, "vdd": 2, "strobeb": 3, "xlatch.tail2": 4, "strobe": 5,
+          "xsr.n1": 6, "xsr.n2": 6, "xlatch.donemida": 6, "xlatch.donemidb": 6, "xsr.qbuf": 6,
+          "vss": 7, "decidep": 8, "decidem": 9, "xlatch.dip": 11, "xlatch.din": 12, "done": 14,
+          "xsr.qbar": 16, "xsr.qint": 17, "therm": 19, "xlatch.tail1": 20}
+SHIELDS = [10, 13, 15, 18, 21]  # VSS straps between the pairs
+STRAP_PITCH = 0.6
+
 def names(item):
+    if item == "latch":
+        return tuple(LATCH_DEVICES)
     if isinstance(item, (tuple, list)):
         return tuple(item)
     return (item.lstrip("~"),)
@@ -518,13 +544,188 @@ def res_row(row, pairs, y0):
     row.bottom = y0 + low.bottom - 0.9
 
 
+# LATCH BLOCK
+EXITS = {"strobe", "therm"}  # reach the channel under the block from the NMOS row, with the ties
+BLOCK_OWNER = "latch block"
+
+
+class Pins:
+    def __init__(self):
+        self.pins, self.bottom = [], 0.0
+
+
+def draw_row(cell, kind, devices, y0, tall, x=0.0):
+    # a row of the block from its outer end, with its tie first
+    global canvas
+    canvas = cell
+    group = Pins()
+    x = (ntap(group, "vdd", x, y0, tall) if kind == "p" else ptap(group, x, y0, tall)) + 0.6
+    for device in devices:
+        x = mos(group, device, x, y0)
+    return group.pins, group.pins[0], x
+
+
+def shifted(pins, dx):
+    return [(net, snap(x + dx), y) for net, x, y in pins]
+
+
+def half_unit(name):
+    device = DEVICES[name]
+    if "tail" in name:
+        return unit(device, ".a", device.nodes, w=device.w / 2, ng=device.ng // 2)
+    return device
+
+
+def twin(device):
+    return [TWIN_NETS.get(node, node) for node in device.nodes]
+
+
+def latch_block(row):
+    global canvas
+    for name in HALF_P + HALF_N:
+        device = DEVICES[name]
+        mirror = DEVICES[TWIN_DEVICES[name]]
+        if twin(device) not in (mirror.nodes, [mirror.nodes[2], mirror.nodes[1], mirror.nodes[0], mirror.nodes[3]]):
+            raise LayoutError(f"{mirror.name} is not the mirror image of {name} in ip/*.sp")
+    block = row.cell
+    tall_p = height([DEVICES[name] for name in HALF_P + BUFFER_P])
+    tall_n = height([DEVICES[name] for name in HALF_N + BUFFER_N + list(INPUT_PAIR)])
+    gate_p = -0.48
+    top_strap = gate_p - 0.8
+    levels = max(list(STRAPS.values()) + SHIELDS)
+    y0_n = top_strap - levels * STRAP_PITCH - 0.8 - tall_n
+    gate_n = y0_n - 0.48
+
+    # input pair on the axis
+    pair_cell = layout.create_cell("latch_pair")
+    canvas = pair_cell
+    group = Pins()
+    x = 0.0
+    for device in pair_units([INPUT_PAIR]):
+        x = mos(group, device, x, y0_n)
+    active = [x for net, x, y in group.pins if net != "vss"]
+    middle = snap(sum(active) / len(active))
+    block.insert(pya.DCellInstArray(pair_cell.cell_index(), pya.DTrans(pya.DVector(-middle, 0))))
+    pair_pins = shifted(group.pins, -middle)
+    pair_edge = max(x for net, x, y in pair_pins) + 0.9
+
+    # p-side half-cell, its rows ending at the axis and at the pair
+    half = layout.create_cell("latch_half")
+    p_cell, n_cell = layout.create_cell("latch_half_p"), layout.create_cell("latch_half_n")
+    p_pins, p_tie, p_end = draw_row(p_cell, "p", [half_unit(name) for name in HALF_P], 0.0, tall_p)
+    n_pins, n_tie, n_end = draw_row(n_cell, "n", [half_unit(name) for name in HALF_N], y0_n, tall_n)
+    p_shift, n_shift = snap(-0.6 - p_end), snap(-pair_edge - n_end)
+    half.insert(pya.DCellInstArray(p_cell.cell_index(), pya.DTrans(pya.DVector(p_shift, 0))))
+    half.insert(pya.DCellInstArray(n_cell.cell_index(), pya.DTrans(pya.DVector(n_shift, 0))))
+    half_pins = shifted(p_pins, p_shift) + shifted(n_pins, n_shift)
+    block.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(0, 0))))
+    block.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(0, 0))))
+    mirror_pins = [(TWIN_NETS.get(net, net), -x, y) for net, x, y in half_pins]
+    outer = min(x for net, x, y in half_pins) - 0.5
+
+    # buffer on qint beyond the n side's end
+    buffer_cell = layout.create_cell("latch_buffer")
+    start = -outer + 0.6
+    bp_pins, bp_tie, bp_end = draw_row(buffer_cell, "p", [DEVICES[name] for name in BUFFER_P], 0.0, tall_p, start)
+    bn_pins, bn_tie, bn_end = draw_row(buffer_cell, "n", [DEVICES[name] for name in BUFFER_N], y0_n, tall_n, start)
+    tie_x = snap(n_tie[1] + n_shift)
+    ties = {("vss", tie_x), ("vss", -tie_x), ("vss", bn_tie[1])}
+    canvas = block
+    block.insert(pya.DCellInstArray(buffer_cell.cell_index(), pya.DTrans()))
+    right = max(bp_end, bn_end) + 0.5
+    pins = half_pins + mirror_pins + pair_pins + bp_pins + bn_pins
+    if os.environ.get("LATCH_PINS"):
+        for net, x, y in sorted(half_pins + pair_pins, key=lambda pin: pin[1]):
+            print(f"{x:8.2f} {y:8.2f} {net}")
+    rect("nwell", outer - 0.4 - 0.5, -0.95, right + 0.4, tall_p + 0.4)
+
+    # straps
+    def level(index):
+        return top_strap - index * STRAP_PITCH
+
+    strap_levels = {}
+    for net, index in STRAPS.items():
+        strap_levels.setdefault(net, []).append(level(index))
+    strap_levels["vss"] += [level(index) for index in SHIELDS]
+    m3, m5 = [], []
+    spans = {}
+
+    # The PMOS row's stubs are on Metal3 and the NMOS row's on Metal5, so the two never meet in the channel.
+    def stub(net, x, y, end, vias, metal="m3"):
+        rect(metal, x - STUB / 2, min(y, end) - 0.15, x + STUB / 2, max(y, end) + 0.15)
+        (m3 if metal == "m3" else m5).append((net, x, min(y, end) - 0.15, max(y, end) + 0.15))
+        if metal == "m5":
+            via(3, x, y, below=(STUB, 0.56), above=(0.29, 0.5))
+            via(4, x, y, below=(0.29, 0.5), above=(STUB, 0.4))
+        for height_ in vias:
+            if metal == "m3":
+                via(3, x, height_, below=(STUB, 0.3), above=(0.29, 0.29))
+            else:
+                via(4, x, height_, below=(0.4, TRACK), above=(STUB, 0.4))
+            spans.setdefault((net, height_), []).append(x)
+
+    # Stubs run from the PMOS row down and from the NMOS row up to the net's nearest strap, a tie's to the
+    # farthest. The stub of one side of a pair runs on to its twin's strap, so both sides have stubs of one
+    # length crossing the same straps.
+    row.bottom = gate_n - 0.5
+    for net, x, y in pins:
+        if y < y0_n + tall_n and (net in EXITS or (net, x) in ties):
+            row.pins.append((net, x, y))
+            m3.append((net, x, row.bottom - 0.5, y))
+        own = strap_levels.get(net)
+        if own is None:
+            raise LayoutError(f"{net} has no strap in the latch block")
+        twin_levels = strap_levels.get(TWIN_NETS.get(net), own)
+        if net in ("latp", "latn"):
+            twin_levels = own
+        if y >= gate_p - 1e-6:
+            end = min(max(own), max(twin_levels))
+            reached = [height_ for height_ in own if height_ >= end - 1e-6]
+            stub(net, x, y, end, reached)
+        else:
+            end = max(own) if (net, x) in ties else max(min(own), min(twin_levels))
+            reached = [height_ for height_ in own if height_ <= end + 1e-6]
+            stub(net, x, y, end, reached, "m5")
+
+    # supplies and strobeb leave at both ends
+    for x, net in ((outer - 0.9, "vdd"), (outer - 1.5, "strobeb"), (right + 0.9, "vdd"), (right + 1.5, "strobeb")):
+        stub(net, x, strap_levels[net][0], gate_n, [strap_levels[net][0]])
+        row.pins.append((net, x, gate_n))
+
+    # straps over the places they reach; a VSS strap runs from tie to tie
+    tie_span = (min(x for net, x in ties), max(x for net, x in ties))
+    drawn = []
+    for (net, height_), xs in spans.items():
+        low, high = (min(xs + list(tie_span)), max(xs + list(tie_span))) if net == "vss" else (min(xs), max(xs))
+        low, high = low - 0.3, high + 0.3
+        for other, other_height, other_low, other_high in drawn:
+            if abs(other_height - height_) < 0.01 and low < other_high + 0.3 and other_low < high + 0.3:
+                raise LayoutError(f"the straps of {net} and {other} overlap at {height_:.2f} um")
+        drawn.append((net, height_, low, high))
+        rect("m4", low, height_ - TRACK / 2, high, height_ + TRACK / 2)
+
+    # stub clearance inside the block
+    row.m5 = m5
+    for wires in (m3, m5):
+        for index, (net, x, low, high) in enumerate(wires):
+            for other, other_x, other_low, other_high in wires[index + 1:]:
+                if net != other and abs(x - other_x) < STUB + 0.21 - 1e-6 and low < other_high + 0.21 and other_low < high + 0.21:
+                    raise LayoutError(f"the stubs of {net} and {other} are too close at x = {x:.2f}, {other_x:.2f} um")
+    row.straps = {net: (height_, low, high) for net, height_, low, high in drawn if net in ("latp", "latn")}
+
+    row.roof = tall_p + 0.6
+    row.keepout.append((BLOCK_OWNER, (outer - 2.0 + right + 2.0) / 2, (right - outer) / 2 + 2.0, row.bottom, row.roof))
+
+
 # ROWS
 # Each row is drawn at the origin in a cell of its own and then placed under the channel above it.
 rows = []
 for index, (kind, items) in enumerate(FLOORPLAN):
     row = Row(kind)
     canvas = row.cell = layout.create_cell(f"{BLOCK}_row{index}")
-    if kind in "np":
+    if kind == "block":
+        latch_block(row)
+    elif kind in "np":
         row.roof = height(pair_units(items)) + (0.6 if kind == "p" else 0.3)
         mos_row(row, items, 0.0)
     elif kind == "cap":
@@ -535,12 +736,16 @@ for index, (kind, items) in enumerate(FLOORPLAN):
         res_row(row, items, 0.0)
     rows.append(row)
 canvas = top
-AXIS = snap(max(row.cell.dbbox().width() for row in rows) / 2 + 1.0)
+# the latch block is drawn about its own axis, with the buffer beyond its right end
+AXIS = snap(max(max(-row.cell.dbbox().left, row.cell.dbbox().right) if row.kind == "block" else row.cell.dbbox().width() / 2
+                for row in rows) + 3.0)
 
 
 def centre(row):
     # a transistor row with both sides of a pair is centred on its mirror plane, found from those pins, and
     # the capacitor and resistor arrays, whose pins sit at one corner of each unit, on their box
+    if row.kind == "block":
+        return 0.0
     nets = {pin[0] for pin in row.pins}
     xs = [x for net, x, level in row.pins if net in TWIN and set(TWIN[net]) <= nets]
     return sum(xs) / len(xs) if xs and row.kind in "np" else row.cell.dbbox().center().x
@@ -563,6 +768,7 @@ for row in rows:
     row.pins = [(net, snap(x + dx), level + dy) for net, x, level in row.pins]
     row.keepout = [(owner, x + dx, half, bottom + dy, roof + dy) for owner, x, half, bottom, roof in row.keepout]
     row.bottom += dy
+    row.dx, row.dy = dx, dy
 
     nets = {pin[0] for pin in row.pins}
     level = row.bottom - 0.3
@@ -667,7 +873,9 @@ def trunk(net, x, low, high, wide):
 
 # Metal5 is free but for the capacitor plates, so the pair trunks pass over the rows next to the axis and
 # through the gaps between capacitor units, and meet their Metal4 tracks wherever they cross them.
-plates = [(owner, x, half, min(bottom, row.bottom), roof) for row in rows for owner, x, half, bottom, roof in row.keepout]
+# the latch block has nothing on Metal5, so pair trunks may pass over it
+plates = [(owner, x, half, min(bottom, row.bottom), roof) for row in rows for owner, x, half, bottom, roof in row.keepout
+          if owner != BLOCK_OWNER]
 upper = list(plates)
 
 
@@ -713,6 +921,19 @@ for net in trunked:
         x += 0.05
     trunk_x[net] = x
     trunk(net, x, low, high, wide)
+
+# The latch inputs' trunks run on down over the PMOS row of the latch block to its straps.
+for row in rows:
+    if row.kind != "block":
+        continue
+    for net, (level, low, high) in row.straps.items():
+        x, level = trunk_x[net], level + row.dy
+        for other, other_x, bottom, roof in row.m5:
+            if other != net and abs(other_x + row.dx - x) < STUB + 0.21 and roof + row.dy > level - 0.35:
+                raise LayoutError(f"the trunk of {net} meets the stub of {other} in the latch block")
+        rect("m5", x - TRACK / 2, level - 0.2, x + TRACK / 2, span([net])[0] + 0.2)
+        via(4, x, level, below=(0.4, TRACK), above=(TRACK, 0.4))
+        rect("m4", min(x - 0.2, low + row.dx), level - TRACK / 2, max(x + 0.2, high + row.dx), level + TRACK / 2)
 
 # TRACKS
 width = max([top.dbbox().right] + [x + half for owner, x, half, bottom, roof in occupied + upper]) + 1.0
