@@ -115,9 +115,9 @@ FLOORPLAN = [
 # LATCH AND SR STAGE
 # The p-side half-cell is listed from its outer end to the axis; its mirror image carries the twin of
 # every device and net. The tails are split in halves, one in each half-cell.
-HALF_P = ["xsr.xmp1a", "xsr.xmp1b", "xlatch.xmprep", "xlatch.xmdonepa", "xlatch.xmdonepb", "xlatch.xmregpp",
-          "xlatch.xmtail2"]
-HALF_N = ["xsr.xmn1a", "xsr.xmn1b", "xlatch.xmdonena", "xlatch.xmresetp", "xlatch.xmregpn", "xlatch.xmtail1"]
+HALF_P = ["xsr.xmp1a", "xsr.xmp1b", "xlatch.xmregpp", "xlatch.xmtail2", "xlatch.xmprep", "xlatch.xmdonepa",
+          "xlatch.xmdonepb"]
+HALF_N = ["xsr.xmn1a", "xsr.xmn1b", "xlatch.xmregpn", "xlatch.xmresetp", "xlatch.xmdonena", "xlatch.xmtail1"]
 TWIN_DEVICES = {"xsr.xmp1a": "xsr.xmp2a", "xsr.xmp1b": "xsr.xmp2b", "xlatch.xmprep": "xlatch.xmpren",
                 "xlatch.xmdonepa": "xlatch.xmdonepc", "xlatch.xmdonepb": "xlatch.xmdonepd",
                 "xlatch.xmregpp": "xlatch.xmregnp", "xsr.xmn1a": "xsr.xmn2a", "xsr.xmn1b": "xsr.xmn2b",
@@ -135,12 +135,12 @@ LATCH_DEVICES = (HALF_P + HALF_N + [TWIN_DEVICES[name] for name in HALF_P + HALF
 # Metal4 straps in the channel between the PMOS and the NMOS row, numbered from the top. Nets on one
 # number share a level at separate places. The pairs sit between VSS shields, so each side has the same
 # neighbours.
-STRAPS = {"latp": 0, "latn": 1, "vdd": 2, "strobeb": 3, "xlatch.tail2": 4, "strobe": 5,
-          "xsr.n1": 6, "xsr.n2": 6, "xlatch.donemida": 6, "xlatch.donemidb": 6, "xsr.qbuf": 6,
-          "vss": 7, "decidep": 8, "decidem": 9, "xlatch.dip": 11, "xlatch.din": 12, "done": 14,
-          "xsr.qbar": 16, "xsr.qint": 17, "therm": 19, "xlatch.tail1": 20}
-SHIELDS = [10, 13, 15, 18, 21]  # VSS straps between the pairs
-STRAP_PITCH = 0.6
+STRAPS = {"latp": 0, "latn": 1, "vdd": 2, "strobeb": 3, "xlatch.tail2": 4,
+          "xsr.n1": 5, "xsr.n2": 5, "xlatch.donemida": 5, "xlatch.donemidb": 5, "xsr.qbuf": 5,
+          "strobe": 6, "vss": 7, "decidep": 8, "decidem": 9, "xlatch.dip": 11, "xlatch.din": 12,
+          "xsr.qbar": 14, "xsr.qint": 15, "done": 16, "therm": 16, "xlatch.tail1": 17}
+SHIELDS = [10, 13, 18]  # VSS straps between the pairs
+STRAP_PITCH = 0.55
 
 def names(item):
     if item == "latch":
