@@ -113,33 +113,37 @@ FLOORPLAN = [
 
 
 # LATCH AND SR STAGE
-# The p-side half-cell is listed from its outer end to the axis; its mirror image carries the twin of
-# every device and net. The tails are split in halves, one in each half-cell.
-HALF_P = ["xsr.xmp1a", "xsr.xmp1b", "xlatch.xmregpp", "xlatch.xmtail2", "xlatch.xmprep", "xlatch.xmdonepa",
-          "xlatch.xmdonepb"]
-HALF_N = ["xsr.xmn1a", "xsr.xmn1b", "xlatch.xmregpn", "xlatch.xmresetp", "xlatch.xmdonena", "xlatch.xmtail1"]
-TWIN_DEVICES = {"xsr.xmp1a": "xsr.xmp2a", "xsr.xmp1b": "xsr.xmp2b", "xlatch.xmprep": "xlatch.xmpren",
+# Each half-cell is listed from its outer end to the axis, and its mirror image carries the twin of every
+# device and net. The tails are split in halves, one in each half-cell. The latch's PMOS row, its straps
+# and its NMOS row with the input pair on the axis come first, the SR stage's NMOS row, straps and PMOS
+# row under them, with the buffer on qint beyond the n side.
+LATCH_P = ["xlatch.xmregpp", "xlatch.xmtail2", "xlatch.xmprep", "xlatch.xmdonepa", "xlatch.xmdonepb"]
+LATCH_N = ["xlatch.xmregpn", "xlatch.xmresetp", "xlatch.xmdonena", "xlatch.xmtail1"]
+SR_N = ["xsr.xmn1a", "xsr.xmn1b"]
+SR_P = ["xsr.xmp1a", "xsr.xmp1b"]
+BUFFER_N = ["xsr.xmbufn1", "xsr.xmbufn2"]
+BUFFER_P = ["xsr.xmbufp1", "xsr.xmbufp2"]
+INPUT_PAIR = ("xlatch.xminp", "xlatch.xminn")
+TWIN_DEVICES = {"xlatch.xmregpp": "xlatch.xmregnp", "xlatch.xmprep": "xlatch.xmpren",
                 "xlatch.xmdonepa": "xlatch.xmdonepc", "xlatch.xmdonepb": "xlatch.xmdonepd",
-                "xlatch.xmregpp": "xlatch.xmregnp", "xsr.xmn1a": "xsr.xmn2a", "xsr.xmn1b": "xsr.xmn2b",
-                "xlatch.xmdonena": "xlatch.xmdonenb", "xlatch.xmresetp": "xlatch.xmresetn",
-                "xlatch.xmregpn": "xlatch.xmregnn", "xlatch.xmtail2": "xlatch.xmtail2", "xlatch.xmtail1": "xlatch.xmtail1"}
+                "xlatch.xmregpn": "xlatch.xmregnn", "xlatch.xmresetp": "xlatch.xmresetn",
+                "xlatch.xmdonena": "xlatch.xmdonenb", "xlatch.xmtail2": "xlatch.xmtail2",
+                "xlatch.xmtail1": "xlatch.xmtail1", "xsr.xmn1a": "xsr.xmn2a", "xsr.xmn1b": "xsr.xmn2b",
+                "xsr.xmp1a": "xsr.xmp2a", "xsr.xmp1b": "xsr.xmp2b"}
 TWIN_NETS = {"decidep": "decidem", "xlatch.dip": "xlatch.din", "xlatch.donemida": "xlatch.donemidb",
              "xsr.n1": "xsr.n2", "xsr.qbar": "xsr.qint", "latp": "latn"}
 TWIN_NETS |= {value: key for key, value in TWIN_NETS.items()}
-BUFFER_P = ["xsr.xmbufp1", "xsr.xmbufp2"]
-BUFFER_N = ["xsr.xmbufn1", "xsr.xmbufn2"]
-INPUT_PAIR = ("xlatch.xminp", "xlatch.xminn")
-LATCH_DEVICES = (HALF_P + HALF_N + [TWIN_DEVICES[name] for name in HALF_P + HALF_N if "tail" not in name]
-                 + BUFFER_P + BUFFER_N + list(INPUT_PAIR))
+HALVES = LATCH_P + LATCH_N + SR_N + SR_P
+LATCH_DEVICES = (HALVES + [TWIN_DEVICES[name] for name in HALVES if "tail" not in name] + BUFFER_N + BUFFER_P
+                 + list(INPUT_PAIR))
 
-# Metal4 straps in the channel between the PMOS and the NMOS row, numbered from the top. Nets on one
-# number share a level at separate places. The pairs sit between VSS shields, so each side has the same
-# neighbours.
-STRAPS = {"latp": 0, "latn": 1, "vdd": 2, "strobeb": 3, "xlatch.tail2": 4,
-          "xsr.n1": 5, "xsr.n2": 5, "xlatch.donemida": 5, "xlatch.donemidb": 5, "xsr.qbuf": 5,
-          "strobe": 6, "vss": 7, "decidep": 8, "decidem": 9, "xlatch.dip": 11, "xlatch.din": 12,
-          "xsr.qbar": 14, "xsr.qint": 15, "done": 16, "therm": 16, "xlatch.tail1": 17}
-SHIELDS = [10, 13, 18]  # VSS straps between the pairs
+# Metal4 straps of the two channels, numbered from the top. Nets on one number share a level at separate
+# places. Each side of a pair runs between two VSS straps, so both sides have the same neighbours.
+LATCH_STRAPS = {"latp": [0], "latn": [1], "vdd": [2], "strobeb": [3], "xlatch.tail2": [4],
+                "xlatch.donemida": [5], "xlatch.donemidb": [5], "strobe": [6], "decidep": [8], "decidem": [9],
+                "xlatch.dip": [11], "xlatch.din": [12], "done": [14], "xlatch.tail1": [15], "vss": [7, 10, 13, 16]}
+SR_STRAPS = {"decidep": [0], "decidem": [1], "xsr.qbar": [3], "xsr.qint": [4], "xsr.n1": [5], "xsr.n2": [5],
+             "xsr.qbuf": [5], "therm": [6], "vdd": [7], "vss": [2]}
 STRAP_PITCH = 0.55
 
 def names(item):
@@ -545,8 +549,8 @@ def res_row(row, pairs, y0):
 
 
 # LATCH BLOCK
-EXITS = {"strobe", "therm"}  # reach the channel under the block from the NMOS row, with the ties
 BLOCK_OWNER = "latch block"
+EXITS = ["vdd", "strobeb", "strobe", "vss"]  # leave at both ends of the block, outermost last
 
 
 class Pins:
@@ -554,19 +558,16 @@ class Pins:
         self.pins, self.bottom = [], 0.0
 
 
-def draw_row(cell, kind, devices, y0, tall, x=0.0):
-    # a row of the block from its outer end, with its tie first
+def draw_row(cell, kind, devices, y0, tall, x=0.0, tie=True):
+    # a row from its outer end, with its tie first
     global canvas
     canvas = cell
     group = Pins()
-    x = (ntap(group, "vdd", x, y0, tall) if kind == "p" else ptap(group, x, y0, tall)) + 0.6
+    if tie:
+        x = (ntap(group, "vdd", x, y0, tall) if kind == "p" else ptap(group, x, y0, tall)) + 0.6
     for device in devices:
         x = mos(group, device, x, y0)
-    return group.pins, group.pins[0], x
-
-
-def shifted(pins, dx):
-    return [(net, snap(x + dx), y) for net, x, y in pins]
+    return group.pins, x
 
 
 def half_unit(name):
@@ -576,25 +577,33 @@ def half_unit(name):
     return device
 
 
-def twin(device):
-    return [TWIN_NETS.get(node, node) for node in device.nodes]
+def check_twins():
+    for name in HALVES:
+        device, mirror = DEVICES[name], DEVICES[TWIN_DEVICES[name]]
+        drain, gate, source, bulk = [TWIN_NETS.get(node, node) for node in device.nodes]
+        if mirror.nodes not in ([drain, gate, source, bulk], [source, gate, drain, bulk]):
+            raise LayoutError(f"{mirror.name} is not the mirror image of {name} in ip/*.sp")
 
 
 def latch_block(row):
     global canvas
-    for name in HALF_P + HALF_N:
-        device = DEVICES[name]
-        mirror = DEVICES[TWIN_DEVICES[name]]
-        if twin(device) not in (mirror.nodes, [mirror.nodes[2], mirror.nodes[1], mirror.nodes[0], mirror.nodes[3]]):
-            raise LayoutError(f"{mirror.name} is not the mirror image of {name} in ip/*.sp")
+    check_twins()
     block = row.cell
-    tall_p = height([DEVICES[name] for name in HALF_P + BUFFER_P])
-    tall_n = height([DEVICES[name] for name in HALF_N + BUFFER_N + list(INPUT_PAIR)])
-    gate_p = -0.48
-    top_strap = gate_p - 0.8
-    levels = max(list(STRAPS.values()) + SHIELDS)
-    y0_n = top_strap - levels * STRAP_PITCH - 0.8 - tall_n
-    gate_n = y0_n - 0.48
+    tall_lp = height([half_unit(name) for name in LATCH_P])
+    tall_ln = height([half_unit(name) for name in LATCH_N] + [DEVICES[name] for name in INPUT_PAIR])
+    tall_sn = height([DEVICES[name] for name in SR_N + BUFFER_N])
+    tall_sp = height([DEVICES[name] for name in SR_P + BUFFER_P])
+
+    # rows and channels from the top
+    top_latch = -0.48 - 0.8
+    y_ln = top_latch - max(max(levels) for levels in LATCH_STRAPS.values()) * STRAP_PITCH - 0.8 - tall_ln
+    y_sn = y_ln - 0.48 - 1.2 - tall_sn
+    top_sr = y_sn - 0.48 - 0.8
+    y_sp = top_sr - max(max(levels) for levels in SR_STRAPS.values()) * STRAP_PITCH - 0.8 - tall_sp
+    row.bottom = y_sp - 0.48 - 0.5
+    row.roof = tall_lp + 0.6
+    channels = {"lp": (LATCH_STRAPS, top_latch), "ln": (LATCH_STRAPS, top_latch),
+                "sn": (SR_STRAPS, top_sr), "sp": (SR_STRAPS, top_sr)}
 
     # input pair on the axis
     pair_cell = layout.create_cell("latch_pair")
@@ -602,119 +611,127 @@ def latch_block(row):
     group = Pins()
     x = 0.0
     for device in pair_units([INPUT_PAIR]):
-        x = mos(group, device, x, y0_n)
+        x = mos(group, device, x, y_ln)
     active = [x for net, x, y in group.pins if net != "vss"]
     middle = snap(sum(active) / len(active))
     block.insert(pya.DCellInstArray(pair_cell.cell_index(), pya.DTrans(pya.DVector(-middle, 0))))
-    pair_pins = shifted(group.pins, -middle)
-    pair_edge = max(x for net, x, y in pair_pins) + 0.9
+    pins = [(net, snap(x - middle), y, "ln") for net, x, y in group.pins]
+    riser = snap(max(abs(pin[1]) for pin in pins) + 0.6)  # decide lines down to the SR stage
 
-    # p-side half-cell, its rows ending at the axis and at the pair
+    # p-side half-cell
     half = layout.create_cell("latch_half")
-    p_cell, n_cell = layout.create_cell("latch_half_p"), layout.create_cell("latch_half_n")
-    p_pins, p_tie, p_end = draw_row(p_cell, "p", [half_unit(name) for name in HALF_P], 0.0, tall_p)
-    n_pins, n_tie, n_end = draw_row(n_cell, "n", [half_unit(name) for name in HALF_N], y0_n, tall_n)
-    p_shift, n_shift = snap(-0.6 - p_end), snap(-pair_edge - n_end)
-    half.insert(pya.DCellInstArray(p_cell.cell_index(), pya.DTrans(pya.DVector(p_shift, 0))))
-    half.insert(pya.DCellInstArray(n_cell.cell_index(), pya.DTrans(pya.DVector(n_shift, 0))))
-    half_pins = shifted(p_pins, p_shift) + shifted(n_pins, n_shift)
+    rows_of_half = [("lp", "p", [half_unit(name) for name in LATCH_P], 0.0, tall_lp, -0.6),
+                    ("ln", "n", [half_unit(name) for name in LATCH_N], y_ln, tall_ln, -riser - 0.6),
+                    ("sn", "n", [DEVICES[name] for name in SR_N], y_sn, tall_sn, -0.6),
+                    ("sp", "p", [DEVICES[name] for name in SR_P], y_sp, tall_sp, -0.6)]
+    half_pins, edges, ties = [], {}, set()
+    for group_name, kind, devices, y0, tall, end in rows_of_half:
+        cell = layout.create_cell(f"latch_half_{group_name}")
+        row_pins, row_end = draw_row(cell, kind, devices, y0, tall)
+        shift = snap(end - row_end)
+        half.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(shift, 0))))
+        half_pins += [(net, snap(x + shift), y, group_name) for net, x, y in row_pins]
+        edges[group_name] = shift
+        ties.add(snap(row_pins[0][1] + shift))
     block.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(0, 0))))
     block.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(0, 0))))
-    mirror_pins = [(TWIN_NETS.get(net, net), -x, y) for net, x, y in half_pins]
-    outer = min(x for net, x, y in half_pins) - 0.5
+    pins += half_pins + [(TWIN_NETS.get(net, net), -x, y, group_name) for net, x, y, group_name in half_pins]
+    ties |= {-x for x in ties}
 
-    # buffer on qint beyond the n side's end
+    # Buffer on qint beyond the n side's SR stage. Its PMOS share the SR stage's well and tie, because the
+    # kit's tie cell carries a buried-layer mark that needs 1.5 um to the next one.
     buffer_cell = layout.create_cell("latch_buffer")
-    start = -outer + 0.6
-    bp_pins, bp_tie, bp_end = draw_row(buffer_cell, "p", [DEVICES[name] for name in BUFFER_P], 0.0, tall_p, start)
-    bn_pins, bn_tie, bn_end = draw_row(buffer_cell, "n", [DEVICES[name] for name in BUFFER_N], y0_n, tall_n, start)
-    tie_x = snap(n_tie[1] + n_shift)
-    ties = {("vss", tie_x), ("vss", -tie_x), ("vss", bn_tie[1])}
-    canvas = block
+    start = snap(-min(edges["sn"], edges["sp"]) + 0.8)
+    for group_name, kind, names, y0, tall in (("sn", "n", BUFFER_N, y_sn, tall_sn), ("sp", "p", BUFFER_P, y_sp, tall_sp)):
+        row_pins, buffer_end = draw_row(buffer_cell, kind, [DEVICES[name] for name in names], y0, tall,
+                                        start if kind == "n" else start + 0.3, tie=kind == "n")
+        pins += [(net, x, y, group_name) for net, x, y in row_pins]
+        if kind == "n":
+            ties.add(row_pins[0][1])
     block.insert(pya.DCellInstArray(buffer_cell.cell_index(), pya.DTrans()))
-    right = max(bp_end, bn_end) + 0.5
-    pins = half_pins + mirror_pins + pair_pins + bp_pins + bn_pins
-    if os.environ.get("LATCH_PINS"):
-        for net, x, y in sorted(half_pins + pair_pins, key=lambda pin: pin[1]):
-            print(f"{x:8.2f} {y:8.2f} {net}")
-    rect("nwell", outer - 0.4 - 0.5, -0.95, right + 0.4, tall_p + 0.4)
+    canvas = block
+    left = min(edges.values())
+    right = max(-left, buffer_end)
+    rect("nwell", edges["lp"] - 0.4, -0.95, -edges["lp"] + 0.4, tall_lp + 0.4)
+    rect("nwell", edges["sp"] - 0.4, y_sp - 0.95, buffer_end + 0.4, y_sp + tall_sp + 0.4)
 
-    # straps
-    def level(index):
-        return top_strap - index * STRAP_PITCH
+    # STUBS
+    # The PMOS rows' stubs are on Metal3 and the NMOS rows' on Metal5 in the latch channel, the other way
+    # round in the SR channel, so stubs from above and below never meet. A stub runs to its net's nearest
+    # strap, a tie's to the farthest, and one side of a pair runs on to its twin's strap, so both sides
+    # have stubs of one length crossing the same straps.
+    m3, m5, spans = [], [], {}
 
-    strap_levels = {}
-    for net, index in STRAPS.items():
-        strap_levels.setdefault(net, []).append(level(index))
-    strap_levels["vss"] += [level(index) for index in SHIELDS]
-    m3, m5 = [], []
-    spans = {}
+    def level(group_name, net):
+        straps, top_strap = channels[group_name]
+        if net not in straps:
+            raise LayoutError(f"{net} has no strap in the {group_name} row's channel of the latch block")
+        return [top_strap - index * STRAP_PITCH for index in straps[net]]
 
-    # The PMOS row's stubs are on Metal3 and the NMOS row's on Metal5, so the two never meet in the channel.
-    def stub(net, x, y, end, vias, metal="m3"):
-        rect(metal, x - STUB / 2, min(y, end) - 0.15, x + STUB / 2, max(y, end) + 0.15)
-        (m3 if metal == "m3" else m5).append((net, x, min(y, end) - 0.15, max(y, end) + 0.15))
-        if metal == "m5":
+    def stub(net, x, y, end, reached, metal):
+        low, high = min(y, end) - 0.15, max(y, end) + 0.15
+        rect(metal, x - STUB / 2, low, x + STUB / 2, high)
+        (m3 if metal == "m3" else m5).append((net, x, low, high))
+        if metal == "m5" and y < end:
             via(3, x, y, below=(STUB, 0.56), above=(0.29, 0.5))
             via(4, x, y, below=(0.29, 0.5), above=(STUB, 0.4))
-        for height_ in vias:
+        for height_ in reached:
             if metal == "m3":
                 via(3, x, height_, below=(STUB, 0.3), above=(0.29, 0.29))
             else:
                 via(4, x, height_, below=(0.4, TRACK), above=(STUB, 0.4))
             spans.setdefault((net, height_), []).append(x)
 
-    # Stubs run from the PMOS row down and from the NMOS row up to the net's nearest strap, a tie's to the
-    # farthest. The stub of one side of a pair runs on to its twin's strap, so both sides have stubs of one
-    # length crossing the same straps.
-    row.bottom = gate_n - 0.5
-    for net, x, y in pins:
-        if y < y0_n + tall_n and (net in EXITS or (net, x) in ties):
+    for net, x, y, group_name in pins:
+        m3.append((net, x, y - 0.28, y + 0.28))
+        own = level(group_name, net)
+        twin = own if net in ("latp", "latn") or TWIN_NETS.get(net) not in channels[group_name][0] else level(group_name, TWIN_NETS[net])
+        tie = x in ties and net in ("vss", "vdd")
+        if group_name in ("lp", "sn"):
+            end = min(own) if tie else min(max(own), max(twin))
+            stub(net, x, y, end, [height_ for height_ in own if height_ >= end - 1e-6], "m3")
+        else:
+            end = max(own) if tie else max(min(own), min(twin))
+            stub(net, x, y, end, [height_ for height_ in own if height_ <= end + 1e-6], "m5")
+        if net == "therm" and group_name == "sp":
             row.pins.append((net, x, y))
             m3.append((net, x, row.bottom - 0.5, y))
-        own = strap_levels.get(net)
-        if own is None:
-            raise LayoutError(f"{net} has no strap in the latch block")
-        twin_levels = strap_levels.get(TWIN_NETS.get(net), own)
-        if net in ("latp", "latn"):
-            twin_levels = own
-        if y >= gate_p - 1e-6:
-            end = min(max(own), max(twin_levels))
-            reached = [height_ for height_ in own if height_ >= end - 1e-6]
-            stub(net, x, y, end, reached)
-        else:
-            end = max(own) if (net, x) in ties else max(min(own), min(twin_levels))
-            reached = [height_ for height_ in own if height_ <= end + 1e-6]
-            stub(net, x, y, end, reached, "m5")
 
-    # supplies and strobeb leave at both ends
-    for x, net in ((outer - 0.9, "vdd"), (outer - 1.5, "strobeb"), (right + 0.9, "vdd"), (right + 1.5, "strobeb")):
-        stub(net, x, strap_levels[net][0], gate_n, [strap_levels[net][0]])
-        row.pins.append((net, x, gate_n))
+    # decide lines from the latch's straps down to the SR stage's
+    for net, x in (("decidep", -riser), ("decidem", riser)):
+        upper, lower = level("ln", net)[0], level("sn", net)[0]
+        rect("m5", x - STUB / 2, lower - 0.2, x + STUB / 2, upper + 0.2)
+        m5.append((net, x, lower - 0.2, upper + 0.2))
+        for height_ in (upper, lower):
+            via(4, x, height_, below=(0.4, TRACK), above=(STUB, 0.4))
+            spans.setdefault((net, height_), []).append(x)
 
-    # straps over the places they reach; a VSS strap runs from tie to tie
-    tie_span = (min(x for net, x in ties), max(x for net, x in ties))
+    # supplies and strobes leave at both ends
+    for index, net in enumerate(EXITS):
+        for x in (left - 0.9 - 0.6 * index, right + 0.9 + 0.6 * index):
+            levels = level("lp", net) + (level("sp", net) if net in SR_STRAPS else [])
+            stub(net, x, max(levels), y_sp - 0.48, levels, "m3")
+            row.pins.append((net, x, y_sp - 0.48))
+
+    # straps over the places they reach, the VSS ones from tie to tie
     drawn = []
-    for (net, height_), xs in spans.items():
-        low, high = (min(xs + list(tie_span)), max(xs + list(tie_span))) if net == "vss" else (min(xs), max(xs))
-        low, high = low - 0.3, high + 0.3
+    for (net, height_), xs in sorted(spans.items()):
+        low, high = min(xs) - 0.3, max(xs) + 0.3
         for other, other_height, other_low, other_high in drawn:
             if abs(other_height - height_) < 0.01 and low < other_high + 0.3 and other_low < high + 0.3:
                 raise LayoutError(f"the straps of {net} and {other} overlap at {height_:.2f} um")
         drawn.append((net, height_, low, high))
         rect("m4", low, height_ - TRACK / 2, high, height_ + TRACK / 2)
 
-    # stub clearance inside the block
-    row.m5 = m5
+    # stub clearance
     for wires in (m3, m5):
         for index, (net, x, low, high) in enumerate(wires):
             for other, other_x, other_low, other_high in wires[index + 1:]:
                 if net != other and abs(x - other_x) < STUB + 0.21 - 1e-6 and low < other_high + 0.21 and other_low < high + 0.21:
                     raise LayoutError(f"the stubs of {net} and {other} are too close at x = {x:.2f}, {other_x:.2f} um")
+    row.m5 = m5
     row.straps = {net: (height_, low, high) for net, height_, low, high in drawn if net in ("latp", "latn")}
-
-    row.roof = tall_p + 0.6
-    row.keepout.append((BLOCK_OWNER, (outer - 2.0 + right + 2.0) / 2, (right - outer) / 2 + 2.0, row.bottom, row.roof))
+    row.keepout.append((BLOCK_OWNER, (left + right) / 2, (right - left) / 2 + 3.0, row.bottom, row.roof))
 
 
 # ROWS
