@@ -191,6 +191,8 @@ def snap(value):
 
 # A device drawn mirrored has every x taken to MIRROR - x, so it keeps its place in the row.
 MIRROR = None
+FACING = None  # the latch block puts each pin at the end of its finger nearest the straps
+RAIL = None  # and ties sources on a supply to a Metal1 rail along the row, at this net and height
 
 
 def mirrored(x):
@@ -397,16 +399,26 @@ def mos(row, device, x, y0):
     centers = [left + box.center().x for box in strips]
 
     # source and drain straps
-    if device.ng == 1:
+    if device.ng == 1 and FACING == "down":
+        heights = [min(finger / 2, 0.35)] * 2
+    elif device.ng == 1 and FACING == "up":
+        heights = [max(finger / 2, finger - 0.35)] * 2
+    elif device.ng == 1:
         heights = [finger / 2, finger / 2]
     elif finger >= 0.85:
         heights = [finger - 0.2, 0.2]
     else:
         raise LayoutError(f"{device.name} has {device.ng} fingers of {finger:g} um, too short for two straps")
+    railed = [RAIL is not None and device.ng == 1 and net == RAIL[0] for net in (drain, source)]
     for index, center in enumerate(centers):
+        if railed[index % 2]:
+            rect("m1", center - 0.08, min(y0 + finger / 2, RAIL[1]), center + 0.08, max(y0 + finger / 2, RAIL[1]))
+            continue
         level = y0 + heights[index % 2]
         via(1, center, level, below=(0.29, 0.36), above=(0.26, 0.6) if device.ng == 1 else (0.26, 0.26))
     for side, net in ((0, drain), (1, source)):
+        if railed[side]:
+            continue
         level = y0 + heights[side]
         ends = centers[side::2]
         if device.ng > 1:
@@ -558,15 +570,22 @@ class Pins:
         self.pins, self.bottom = [], 0.0
 
 
-def draw_row(cell, kind, devices, y0, tall, x=0.0, tie=True):
-    # a row from its outer end, with its tie first
-    global canvas
-    canvas = cell
+def draw_row(cell, kind, devices, y0, tall, x=0.0, tie=True, facing=None, rail_from=None):
+    # A row from its outer end, with its tie first. The supply rail runs on the side away from the straps.
+    global canvas, FACING, RAIL
+    canvas, FACING = cell, facing
+    supply = "vdd" if kind == "p" else "vss"
+    RAIL = (supply, snap(y0 + tall + 0.35 if facing == "down" else y0 - 1.0))
+    start = x if rail_from is None else rail_from
     group = Pins()
     if tie:
-        x = (ntap(group, "vdd", x, y0, tall) if kind == "p" else ptap(group, x, y0, tall)) + 0.6
+        center = x + (0.5 if kind == "p" else 0.39)
+        x = (ntap(group, supply, x, y0, tall) if kind == "p" else ptap(group, x, y0, tall)) + 0.6
+        rect("m1", center - 0.13, min(y0 + tall / 2, RAIL[1]), center + 0.13, max(y0 + tall / 2, RAIL[1]))
     for device in devices:
         x = mos(group, device, x, y0)
+    rect("m1", start, RAIL[1] - 0.12, x - 0.5, RAIL[1] + 0.12)
+    FACING = RAIL = None
     return group.pins, x
 
 
@@ -586,7 +605,7 @@ def check_twins():
 
 
 def latch_block(row):
-    global canvas
+    global canvas, FACING, RAIL
     check_twins()
     block = row.cell
     tall_lp = height([half_unit(name) for name in LATCH_P])
@@ -597,10 +616,10 @@ def latch_block(row):
     # rows and channels from the top
     top_latch = -0.48 - 0.8
     y_ln = top_latch - max(max(levels) for levels in LATCH_STRAPS.values()) * STRAP_PITCH - 0.8 - tall_ln
-    y_sn = y_ln - 0.48 - 1.2 - tall_sn
+    y_sn = y_ln - 0.48 - 1.8 - tall_sn
     top_sr = y_sn - 0.48 - 0.8
     y_sp = top_sr - max(max(levels) for levels in SR_STRAPS.values()) * STRAP_PITCH - 0.8 - tall_sp
-    row.bottom = y_sp - 0.48 - 0.5
+    row.bottom = y_sp - 1.4
     row.roof = tall_lp + 0.6
     channels = {"lp": (LATCH_STRAPS, top_latch), "ln": (LATCH_STRAPS, top_latch),
                 "sn": (SR_STRAPS, top_sr), "sp": (SR_STRAPS, top_sr)}
@@ -610,8 +629,11 @@ def latch_block(row):
     canvas = pair_cell
     group = Pins()
     x = 0.0
+    FACING, RAIL = "up", ("vss", snap(y_ln - 1.0))
     for device in pair_units([INPUT_PAIR]):
         x = mos(group, device, x, y_ln)
+    rect("m1", 0.0, RAIL[1] - 0.12, x - 0.5, RAIL[1] + 0.12)
+    FACING = RAIL = None
     active = [x for net, x, y in group.pins if net != "vss"]
     middle = snap(sum(active) / len(active))
     block.insert(pya.DCellInstArray(pair_cell.cell_index(), pya.DTrans(pya.DVector(-middle, 0))))
@@ -627,7 +649,7 @@ def latch_block(row):
     half_pins, edges, ties = [], {}, set()
     for group_name, kind, devices, y0, tall, end in rows_of_half:
         cell = layout.create_cell(f"latch_half_{group_name}")
-        row_pins, row_end = draw_row(cell, kind, devices, y0, tall)
+        row_pins, row_end = draw_row(cell, kind, devices, y0, tall, facing="down" if group_name in ("lp", "sn") else "up")
         shift = snap(end - row_end)
         half.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(shift, 0))))
         half_pins += [(net, snap(x + shift), y, group_name) for net, x, y in row_pins]
@@ -644,12 +666,14 @@ def latch_block(row):
     start = snap(-min(edges["sn"], edges["sp"]) + 0.8)
     for group_name, kind, names, y0, tall in (("sn", "n", BUFFER_N, y_sn, tall_sn), ("sp", "p", BUFFER_P, y_sp, tall_sp)):
         row_pins, buffer_end = draw_row(buffer_cell, kind, [DEVICES[name] for name in names], y0, tall,
-                                        start if kind == "n" else start + 0.3, tie=kind == "n")
+                                        start if kind == "n" else start + 0.3, tie=kind == "n",
+                                        facing="down" if kind == "n" else "up", rail_from=None if kind == "n" else -edges["sp"] - 1.0)
         pins += [(net, x, y, group_name) for net, x, y in row_pins]
         if kind == "n":
             ties.add(row_pins[0][1])
     block.insert(pya.DCellInstArray(buffer_cell.cell_index(), pya.DTrans()))
     canvas = block
+    rect("m1", -riser - 1.5, y_ln - 1.12, riser + 1.5, y_ln - 0.88)  # joins the pair's rail to the halves'
     left = min(edges.values())
     right = max(-left, buffer_end)
     rect("nwell", edges["lp"] - 0.4, -0.95, -edges["lp"] + 0.4, tall_lp + 0.4)
