@@ -116,10 +116,11 @@ FLOORPLAN = [
 # Each half-cell is listed from its outer end to the axis, and its mirror image carries the twin of every
 # device and net. The tails are split in halves, one in each half-cell. The latch's PMOS row, its straps
 # and its NMOS row with the input pair on the axis come first, the SR stage's NMOS row, straps and PMOS
-# row under them, with the buffer on qint beyond the n side.
-LATCH_P = ["xlatch.xmregpp", "xlatch.xmtail2", "xlatch.xmprep", "xlatch.xmdonepa", "xlatch.xmdonepb"]
-LATCH_N = ["xlatch.xmregpn", "xlatch.xmresetp", "xlatch.xmdonena", "xlatch.xmtail1"]
-SR_N = ["xsr.xmn1a", "xsr.xmn1b"]
+# row under them, with the buffer on qint beyond the n side. The latch's cross-coupled NMOS sit in the
+# SR stage's NMOS row next to the axis, where both decide nodes are at hand.
+LATCH_P = ["xlatch.xmprep", "xlatch.xmdonepa", "xlatch.xmdonepb", "xlatch.xmtail2", "xlatch.xmregpp"]
+LATCH_N = ["xlatch.xmdonena", "xlatch.xmtail1", "xlatch.xmresetp"]
+SR_N = ["xsr.xmn1a", "xsr.xmn1b", "xlatch.xmregpn"]
 SR_P = ["xsr.xmp1a", "xsr.xmp1b"]
 BUFFER_N = ["xsr.xmbufn1", "xsr.xmbufn2"]
 BUFFER_P = ["xsr.xmbufp1", "xsr.xmbufp2"]
@@ -142,8 +143,8 @@ LATCH_DEVICES = (HALVES + [TWIN_DEVICES[name] for name in HALVES if "tail" not i
 LATCH_STRAPS = {"latp": [0], "latn": [1], "vdd": [2], "strobeb": [3], "xlatch.tail2": [4],
                 "xlatch.donemida": [5], "xlatch.donemidb": [5], "strobe": [6], "decidep": [8], "decidem": [9],
                 "xlatch.dip": [11], "xlatch.din": [12], "done": [14], "xlatch.tail1": [15], "vss": [7, 10, 13, 16]}
-SR_STRAPS = {"decidep": [0], "decidem": [1], "xsr.qbar": [3], "xsr.qint": [4], "xsr.n1": [5], "xsr.n2": [5],
-             "xsr.qbuf": [5], "therm": [6], "vdd": [7], "vss": [2]}
+SR_STRAPS = {"decidep": [1], "decidem": [2], "xsr.qbar": [4], "xsr.qint": [5], "xsr.n1": [6], "xsr.n2": [6],
+             "xsr.qbuf": [6], "therm": [7], "vdd": [8], "vss": [0, 3]}
 STRAP_PITCH = 0.55
 
 def names(item):
