@@ -88,7 +88,8 @@ LOCAL_PORTS = {"tap", "therm"} if BLOCK == "slice" else set()
 # matched pair, a name after a tilde is drawn mirrored, and the names in a list are split in two mirrored
 # halves nested about the row's middle. A PMOS row splits into one well for each bulk net. Every row is
 # centred on the column's axis, and a row that carries both sides of a pair is a mirror image about it.
-# Each block sits next to the one it feeds, so that the pair nets inside the comparator stay short.
+# Each block sits next to the one it feeds, so that the pair nets inside the comparator stay short. The
+# latch and the SR stage are one block of mirrored half-cells with their own straps (LATCH BLOCK below).
 FLOORPLAN = [
     ("cap", ["xsampler.xboot.xcb"]),
     ("p", ["xsampler.xmp2p", "xsampler.xmp1p", "xsampler.xboot.xmphip", "xsampler.xboot.xmphibdp",
@@ -139,13 +140,14 @@ LATCH_DEVICES = (HALVES + [TWIN_DEVICES[name] for name in HALVES if "tail" not i
                  + list(INPUT_PAIR))
 
 # Metal4 straps of the two channels, numbered from the top. Nets on one number share a level at separate
-# places. Each side of a pair runs between two VSS straps, so both sides have the same neighbours.
+# places. Each pair runs between two VSS straps, so both of its sides have the same neighbours.
 LATCH_STRAPS = {"latp": [0], "latn": [1], "vdd": [2], "strobeb": [3], "xlatch.tail2": [4],
                 "xlatch.donemida": [5], "xlatch.donemidb": [5], "strobe": [6], "decidep": [8], "decidem": [9],
                 "xlatch.dip": [11], "xlatch.din": [12], "done": [14], "xlatch.tail1": [15], "vss": [7, 10, 13, 16]}
 SR_STRAPS = {"decidep": [1], "decidem": [2], "xsr.qbar": [4], "xsr.qint": [5], "xsr.n1": [6], "xsr.n2": [6],
              "xsr.qbuf": [6], "therm": [7], "vdd": [8], "vss": [0, 3]}
 STRAP_PITCH = 0.55
+
 
 def names(item):
     if item == "latch":
@@ -681,10 +683,9 @@ def latch_block(row):
     rect("nwell", edges["sp"] - 0.4, y_sp - 0.95, buffer_end + 0.4, y_sp + tall_sp + 0.4)
 
     # STUBS
-    # The PMOS rows' stubs are on Metal3 and the NMOS rows' on Metal5 in the latch channel, the other way
-    # round in the SR channel, so stubs from above and below never meet. A stub runs to its net's nearest
-    # strap, a tie's to the farthest, and one side of a pair runs on to its twin's strap, so both sides
-    # have stubs of one length crossing the same straps.
+    # In each channel the upper row's stubs are on Metal3 and the lower row's on Metal5, so stubs from above
+    # and below never meet. A stub runs to its net's nearest strap, a tie's to the farthest, and one side of
+    # a pair runs on to its twin's strap, so both sides have stubs of one length crossing the same straps.
     m3, m5, spans = [], [], {}
 
     def level(group_name, net):
@@ -738,7 +739,7 @@ def latch_block(row):
             stub(net, x, max(levels), y_sp - 0.48, levels, "m3")
             row.pins.append((net, x, y_sp - 0.48))
 
-    # straps over the places they reach, the VSS ones from tie to tie
+    # straps over the places they reach
     drawn = []
     for (net, height_), xs in sorted(spans.items()):
         low, high = min(xs) - 0.3, max(xs) + 0.3
@@ -915,9 +916,7 @@ def trunk(net, x, low, high, wide):
 
 # Metal5 is free but for the capacitor plates, so the pair trunks pass over the rows next to the axis and
 # through the gaps between capacitor units, and meet their Metal4 tracks wherever they cross them.
-# the latch block has nothing on Metal5, so pair trunks may pass over it
-plates = [(owner, x, half, min(bottom, row.bottom), roof) for row in rows for owner, x, half, bottom, roof in row.keepout
-          if owner != BLOCK_OWNER]
+plates = [(owner, x, half, min(bottom, row.bottom), roof) for row in rows for owner, x, half, bottom, roof in row.keepout]
 upper = list(plates)
 
 
