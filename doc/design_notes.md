@@ -391,6 +391,65 @@ threshold returns to the schematic's -1.1 mV, so the devices and the matching
 structures are sound. What remains is hand-drawn Metal1 and Metal2 inside the
 latch, its done gate and the SR stage, in place of the generic tracks.
 
+## Slice layout: attempt 4, mirrored half-cells
+
+layout/slice.py now draws the latch and the SR stage as one block of
+half-cells. The p-side half-cell holds four rows (latch PMOS, latch NMOS, SR
+NMOS, SR PMOS) and is placed a second time mirrored about the column axis, so
+every n-side device and wire is the image of its p-side twin. The latch's
+input pair sits on the axis as A B B A between dummies, and each tail is split
+in two halves, one in each half-cell. The latch rows share one channel of
+Metal4 straps and the SR rows a second one. Each net has a strap at a level
+written in the script, each pair runs between two VSS straps, and sources on a
+supply join a Metal1 rail along their row instead of a strap. The
+cross-coupled NMOS sit in the SR stage's NMOS row beside the axis, and the
+decide nodes reach that channel on two mirrored Metal5 lines. The buffer on
+qint is beyond the n side's end.
+
+The sampler, preamp, Cc and clamp rows are unchanged and still go through the
+channel and trunk router, and latp and latn reach the block on the router's
+trunks. The input pair is not yet a cross-quad.
+
+The slice is 42.45 x 200.1 um (attempt 3 at the same circuit: 42.15 x
+213.4 um). `signoff run signoff/slice.toml` passes DRC, LVS and extraction,
+and `make rules` passes LU.b and the wide-metal check. The decisions row gives
+0 wrong decisions at typical and fast and 4 at slow, where THERM stays at 1.
+Attempt 3 passes that row at all three corners.
+
+The table gives the extracted capacitance on each node, the sum of every
+capacitor on the net in the extraction of `signoff run signoff/slice.toml`.
+
+| Net | Attempt 3 (fF) | Attempt 4 (fF) |
+|---|---|---|
+| dip / din | 16.0 / 14.5 | 17.7 / 16.9 |
+| decidep / decidem | 15.2 / 14.6 | 16.8 / 17.3 |
+| qbar / qint | 9.4 / 13.3 | 9.6 / 12.3 |
+| n1 / n2 | 3.6 / 4.0 | 3.8 / 3.9 |
+| qbuf | 8.8 | 4.7 |
+| done | 14.2 | 17.0 |
+| latp / latn | 17.3 / 15.9 | 19.1 / 17.9 |
+| outp / outn | 45.5 / 44.5 | 45.5 / 44.5 |
+
+The totals miss the 5 fF targets as widely as before, but the p/n
+differences inside the latch have shrunk: dip against din from 1.49 to
+0.84 fF, and layout/symmetry.py finds none of the latch's couplings over its
+limit. The six that remain over it are on inp/inm, the preamp's midpoints and
+latp/latn against the preamp outputs, all in the rows the router still joins.
+The excess wire comes from the channels. Every terminal reaches its strap on a
+stub across the channel, so the drain, source and gate stubs of a device run
+side by side for up to about 10 um. Moving the supply sources onto rails took
+about 2 fF off dip and off each decide node, and moving the cross-coupled NMOS
+beside the SR stage another 9 fF off each decide node. The 5 fF targets need
+Metal1 and Metal2 between neighbouring devices in place of the straps.
+
+The threshold bench ran on the extracted slice with `signoff sim` of a copy of
+signoff/caurex.toml that lists the slice's layout, at tap 8, speed 1 and
+without mismatch. It gives -0.78 mV at typical and +4.84 mV at slow. Attempt 3
+on the same runs gives +3.28 mV at typical and no threshold within 10 mV at
+slow.
+The decision bench on the extracted slice at slow, speed 1, misses the toggle
+at the fourth rising edge with either drawing.
+
 ## Crossings
 
 `make crossings` runs the shortest benches at the crossings that the
