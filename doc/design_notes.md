@@ -410,8 +410,8 @@ The sampler, preamp, Cc and clamp rows are unchanged and still go through the
 channel and trunk router, and latp and latn reach the block on the router's
 trunks. The input pair is not yet a cross-quad.
 
-The slice is 42.45 x 200.1 um (attempt 3 at the same circuit: 42.15 x
-213.4 um). `signoff run signoff/slice.toml` passes DRC, LVS and extraction,
+The slice is 42.45 x 200.1 um, against 42.15 x 213.4 um for attempt 3 at
+the same circuit. `signoff run signoff/slice.toml` passes DRC, LVS and extraction,
 and `make rules` passes LU.b and the wide-metal check. The decisions row gives
 0 wrong decisions at typical and fast and 4 at slow, where THERM stays at 1.
 Attempt 3 passes that row at all three corners.
@@ -431,9 +431,9 @@ capacitor on the net in the extraction of `signoff run signoff/slice.toml`.
 | outp / outn | 45.5 / 44.5 | 45.5 / 44.5 |
 
 The totals miss the 5 fF targets as widely as before, but the p/n
-differences inside the latch have shrunk: dip against din from 1.49 to
-0.84 fF, and layout/symmetry.py finds none of the latch's couplings over its
-limit. The six that remain over it are on inp/inm, the preamp's midpoints and
+differences inside the latch have shrunk. Dip and din now differ by 0.84 fF
+where they differed by 1.49 fF, and layout/symmetry.py finds none of the
+latch's couplings over its limit. The six that remain over it are on inp/inm, the preamp's midpoints and
 latp/latn against the preamp outputs, all in the rows the router still joins.
 The excess wire comes from the channels. Every terminal reaches its strap on a
 stub across the channel, so the drain, source and gate stubs of a device run
@@ -446,9 +446,17 @@ The threshold bench ran on the extracted slice with `signoff sim` of a copy of
 signoff/caurex.toml that lists the slice's layout, at tap 8, speed 1 and
 without mismatch. It gives -0.78 mV at typical and +4.84 mV at slow. Attempt 3
 on the same runs gives +3.28 mV at typical and no threshold within 10 mV at
-slow.
-The decision bench on the extracted slice at slow, speed 1, misses the toggle
-at the fourth rising edge with either drawing.
+slow. The decision bench on the extracted slice at slow, speed 1, misses the
+toggle at the fourth rising edge with either drawing.
+
+The failing decisions row points at the rows still joined by the router. Its
+deck at slow, run again with latp and latn saved, shows the latch input at the
+strobe for VIN 5 mV below the tap at -28 mV on the schematic, +7.1 mV on
+attempt 3 and +6.8 mV on attempt 4 (+20, +30 and +29 mV with VIN above). Both
+drawings shift the latch input by about 22 mV against the schematic there and
+pass on only half of the schematic's step. Attempt 3's latch still resolved
++7 mV as a 0, through an offset of its own the other way, and the more
+symmetric latch of attempt 4 no longer does.
 
 ## Crossings
 
