@@ -444,9 +444,9 @@ Metal1 and Metal2 between neighbouring devices in place of the straps.
 
 The threshold bench ran on the extracted slice with `signoff sim` of a copy of
 signoff/caurex.toml that lists the slice's layout, at tap 8, speed 1 and
-without mismatch. It gives -0.78 mV at typical and +4.84 mV at slow. Attempt 3
-on the same runs gives +3.28 mV at typical and no threshold within 10 mV at
-slow. The decision bench on the extracted slice at slow, speed 1, misses the
+without mismatch. Its error_mv is -0.78 mV at typical and at fast and
++4.84 mV at slow. Attempt 3 on the same runs gives +3.28 mV at typical,
++4.53 mV at fast and no threshold within 10 mV at slow. The decision bench on the extracted slice at slow, speed 1, misses the
 toggle at the fourth rising edge with either drawing.
 
 The failing decisions row points at the rows still joined by the router. Its
