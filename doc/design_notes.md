@@ -442,6 +442,14 @@ about 2 fF off dip and off each decide node, and moving the cross-coupled NMOS
 beside the SR stage another 9 fF off each decide node. The 5 fF targets need
 Metal1 and Metal2 between neighbouring devices in place of the straps.
 
+A cross-quad of the input pair was also drawn and extracted. It put one unit
+of xminp in an NMOS corner of the latch's PMOS row beside the axis and one of
+xminn under it in the NMOS row, with the mirror image on the other side. Dip
+and din came out equal within 0.02 fF, but at 23.6 fF each, with the decide
+nodes at 20.3 fF and the slice 44.9 um wide, and the threshold bench below
+gave -1.7 and -2.3 mV at typical for two orders of the latch channel's straps
+and no threshold within 10 mV at slow. The drawing keeps A B B A for now.
+
 The threshold bench ran on the extracted slice with `signoff sim` of a copy of
 signoff/caurex.toml that lists the slice's layout, at tap 8, speed 1 and
 without mismatch. Its error_mv is -0.78 mV at typical and at fast and
