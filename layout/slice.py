@@ -4,7 +4,7 @@ import re
 import pya
 
 ROOT = os.getcwd()
-BLOCK = globals().get("block", "slice")  # klayout -rd block=preamp draws one block alone
+BLOCK = globals().get("block", "slice")  # klayout -rd block=sampler draws one block alone
 OUTPUT = os.path.join(ROOT, "build", "gds", f"{BLOCK}.gds")
 GRID = 0.005
 
@@ -140,7 +140,8 @@ LATCH_DEVICES = (HALVES + [TWIN_DEVICES[name] for name in HALVES if "tail" not i
                  + list(INPUT_PAIR))
 
 # Metal4 straps of the two channels, numbered from the top. Nets on one number share a level at separate
-# places. Each pair runs between two VSS straps, so both of its sides have the same neighbours.
+# places. The decide and dip/din pairs run between two VSS straps, so both of their sides have the same
+# neighbours.
 LATCH_STRAPS = {"latp": [0], "latn": [1], "vdd": [2], "strobeb": [3], "xlatch.tail2": [4],
                 "xlatch.donemida": [5], "xlatch.donemidb": [5], "strobe": [6], "decidep": [8], "decidem": [9],
                 "xlatch.dip": [11], "xlatch.din": [12], "done": [14], "xlatch.tail1": [15], "vss": [7, 10, 13, 16]}
