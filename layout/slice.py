@@ -89,7 +89,8 @@ LOCAL_PORTS = {"tap", "therm"} if BLOCK == "slice" else set()
 # halves nested about the row's middle. A PMOS row splits into one well for each bulk net. Every row is
 # centred on the column's axis, and a row that carries both sides of a pair is a mirror image about it.
 # Each block sits next to the one it feeds, so that the pair nets inside the comparator stay short. The
-# latch and the SR stage are one block of mirrored half-cells with their own straps (LATCH BLOCK below).
+# latch and the SR stage are one block of mirrored half-cells with their own straps (LATCH BLOCK below),
+# and the preamp with Cc, the equalizer and the clamps a second one joined on written wires (PREAMP BLOCK).
 FLOORPLAN = [
     ("cap", ["xsampler.xboot.xcb"]),
     ("p", ["xsampler.xmp2p", "xsampler.xmp1p", "xsampler.xboot.xmphip", "xsampler.xboot.xmphibdp",
@@ -101,14 +102,8 @@ FLOORPLAN = [
            "xsampler.xboot.xmcascode", "xsampler.xboot.xmoff", "xsampler.xboot.xmoffnow", "~xsampler.xmp1nd",
            "~xsampler.xmp2nd"]),
     ("cap", [("xsampler.xcs", "xsampler.xcsdummy")]),
-    ("n", ["xsampler.xmclamppn", ("xpreamp.xmp", "xpreamp.xmm"), "~xsampler.xmclampmn"]),
-    ("n", ["xpreamp.xmtailslow", ["xpreamp.xmtailfast", "xcoupling.xmeqn"]]),
-    ("p", ["xpreamp.xmbypassp", "xpreamp.xmbleedpfast", "xpreamp.xmbleedpslow", ["xcoupling.xmeqp"],
-           "~xpreamp.xmbleedmslow", "~xpreamp.xmbleedmfast", "~xpreamp.xmbypassm"]),
-    ("res", [("xpreamp.xrloadp", "xpreamp.xrloadm"), ("xpreamp.xrslowp", "xpreamp.xrslowm")]),
-    ("cap", [("xcoupling.xccp", "xcoupling.xccn")]),
-    ("p", ["xcoupling.xmclamppp", "~xcoupling.xmclampnp"]),
-    ("n", ["xcoupling.xmclamppn", "~xcoupling.xmclampnn"]),
+    ("n", ["xsampler.xmclamppn", "~xsampler.xmclampmn"]),
+    ("preamp", ["preamp"]),
     ("block", ["latch"]),
 ]
 
@@ -149,10 +144,29 @@ SR_STRAPS = {"decidep": [1], "decidem": [2], "xsr.qbar": [4], "xsr.qint": [5], "
              "xsr.qbuf": [6], "therm": [7], "vdd": [8], "vss": [0, 3]}
 STRAP_PITCH = 0.55
 
+# PREAMP AND COUPLING
+# The p-side half-cell carries outp, its twin outn. Each entry names the device, the right edge of its
+# active area in the half-cell (the axis at x = 0, the half-cell to its left) and the side of its gate
+# contact. Tails are split in halves, one in each half-cell.
+PREAMP_P = [("xpreamp.xmbleedpfast", -1.4, "left"), ("xpreamp.xmbypassm", -6.15, "left"),
+            ("xpreamp.xmbleedpslow", -8.0, "left")]
+PREAMP_N = [("xpreamp.xmm", -1.3, "left"), ("xpreamp.xmtailslow", -4.3, "left"),
+            ("xpreamp.xmtailfast", -7.2, "left")]
+PREAMP_AXIS = ["xcoupling.xmeqp", "xcoupling.xmeqn"]
+PREAMP_DEVICES = [name for name, edge, side in PREAMP_P + PREAMP_N] + PREAMP_AXIS + [
+    "xpreamp.xmp", "xpreamp.xmbleedmfast", "xpreamp.xmbypassp", "xpreamp.xmbleedmslow",
+    "xpreamp.xrloadp", "xpreamp.xrloadm", "xpreamp.xrslowp", "xpreamp.xrslowm",
+    "xcoupling.xccp", "xcoupling.xccn", "xcoupling.xmclamppp", "xcoupling.xmclamppn",
+    "xcoupling.xmclampnp", "xcoupling.xmclampnn"]
+PREAMP_TWINS = {"inm": "inp", "inp": "inm", "latp": "latn", "latn": "latp"}
+PREAMP_OWNER = "preamp block"
+
 
 def names(item):
     if item == "latch":
         return tuple(LATCH_DEVICES)
+    if item == "preamp":
+        return tuple(PREAMP_DEVICES)
     if isinstance(item, (tuple, list)):
         return tuple(item)
     return (item.lstrip("~"),)
@@ -761,6 +775,320 @@ def latch_block(row):
     row.keepout.append((BLOCK_OWNER, (left + right) / 2, (right - left) / 2 + 3.0, row.bottom, row.roof))
 
 
+# PREAMP BLOCK
+# The preamp, Cc, the equalizer and the latch-side clamps. Rows from the top: the slow loads, the loads,
+# the PMOS row (bleeds, bypass, equalizer PMOS on the axis), the NMOS row (pair, tails, equalizer NMOS on
+# the axis), Cc and the two clamp rows. The p-side half-cell is drawn once and placed again mirrored about
+# the axis, and every wire inside the block is written here on Metal1 and Metal2. Only the block's ports
+# leave it, each from a Metal3 pin that the channel below picks up.
+def fet(device, x, y0, gate_side):
+    cell = pcell("nmos" if device.model.endswith("nmos") else "pmos",
+                 {"w": um(device.w), "l": um(device.l), "ng": str(device.ng), "model": device.model})
+    activ = max(shapes(cell, "activ"), key=lambda box: box.width() * box.height())
+    left = x - activ.left
+    place(cell, left, y0)
+    strips = [left + box.center().x for box in shapes(cell, "m1") if box.bottom >= activ.bottom - 1e-6 and box.top <= activ.top + 1e-6]
+    fingers = [box for box in shapes(cell, "poly") if box.bottom < activ.bottom]
+    if len(strips) != device.ng + 1 or len(fingers) != device.ng:
+        raise LayoutError(f"the PCell of {device.name} has {len(strips)} contact strips and {len(fingers)} gates")
+    yg = y0 - 0.48
+    xg = {"left": strips[0] - 0.5, "right": strips[-1] + 0.5, "under": (strips[0] + strips[-1]) / 2}[gate_side]
+    for box in fingers:
+        rect("poly", left + box.left, y0 + box.bottom, left + box.right, yg)
+    rect("poly", min(xg - 0.15, left + fingers[0].left), yg - 0.15, max(xg + 0.15, left + fingers[-1].right), yg + 0.15)
+    square("cont", xg, yg, 0.16)
+    square("m1", xg, yg, 0.36)
+    return strips, (xg, yg), activ.height()
+
+
+def gate_pin(pins, net, point):
+    x, y = point
+    via(1, x, y, below=(0.36, 0.36), above=(0.26, 0.6))
+    via(2, x, y, below=(0.26, 0.6), above=(STUB, 0.3))
+    pins.append((net, x, y))
+
+
+def strip_pin(pins, net, x, y):
+    via(1, x, y, below=(0.29, 0.36), above=(0.26, 0.6))
+    via(2, x, y, below=(0.26, 0.6), above=(STUB, 0.3))
+    pins.append((net, x, y))
+
+
+def tap(kind, x, y0, tall):
+    # a tie whose right edge is at x, with its Metal1 centre returned
+    width = 1.0 if kind == "n" else 0.78
+    place(pcell("ntap1" if kind == "n" else "ptap1", {"w": um(width * 1e-6), "l": um(tall * 1e-6), "Calculate": "R,A"}), x - width, y0)
+    return x - width / 2
+
+
+def strip_via(x, y):
+    via(1, x, y, below=(0.29, 0.36), above=(0.26, 0.26))
+
+
+# A Metal1 line covers the strips and bars at its ends, and a Metal2 line runs 0.2 um past the via at
+# either end, for the endcap rule.
+def m1_line(x1, y1, x2, y2, width=0.16):
+    if abs(x1 - x2) < 1e-6:
+        rect("m1", x1 - width / 2, min(y1, y2) - 0.12, x1 + width / 2, max(y1, y2) + 0.12)
+    else:
+        rect("m1", min(x1, x2) - 0.08, y1 - width / 2, max(x1, x2) + 0.08, y1 + width / 2)
+
+
+def m2_line(x1, y1, x2, y2, width=0.26):
+    if abs(x1 - x2) < 1e-6:
+        rect("m2", x1 - width / 2, min(y1, y2) - 0.2, x1 + width / 2, max(y1, y2) + 0.2)
+    else:
+        rect("m2", min(x1, x2) - 0.2, y1 - width / 2, max(x1, x2) + 0.2, y1 + width / 2)
+
+
+def resistor_array(first, second, y0):
+    # Segments alternate A B A B about the axis, so the array is its own mirror image with the two
+    # resistors swapped. A's joints are on Metal2 at the heads and B's 0.6 um further out, where they
+    # pass over A's joints. Returns the x of each resistor's first and last node and the head levels.
+    count = 2 * round(first.l / min(first.l, DEVICES["xpreamp.xrloadp"].l))
+    segment = round(first.l / count / 1e-8) * 1e-8
+    cell = pcell("rppd", {"w": um(first.w), "l": um(segment), "b": "0"})
+    low, high = shapes(cell, "m1")[0], shapes(cell, "m1")[-1]
+    xs = [snap((k - count + 0.5) * 1.4) for k in range(2 * count)]
+    for x in xs:
+        place(cell, x - low.center().x, y0)
+    levels = {False: y0 + low.center().y, True: y0 + high.center().y}
+    for parity in (0, 1):
+        column = xs[parity::2]
+        for index in range(count - 1):
+            top = index % 2 == 0
+            level = levels[top]
+            if parity:
+                out = level + (0.6 if top else -0.6)
+                for x in (column[index], column[index + 1]):
+                    rect("m1", x - 0.13, min(level, out), x + 0.13, max(level, out))
+                    via(1, x, out, below=(0.26, 0.36), above=(0.29, 0.26))
+                level = out
+            else:
+                for x in (column[index], column[index + 1]):
+                    via(1, x, level, below=(0.46, 0.3), above=(0.29, 0.26))
+            rect("m2", column[index] - 0.145, level - 0.13, column[index + 1] + 0.145, level + 0.13)
+    return xs, levels[False], y0 + cell.dbbox().bottom, y0 + cell.dbbox().top
+
+
+def preamp_block(row):
+    global canvas
+    block = row.cell
+    for name, edge, side in PREAMP_P + PREAMP_N:
+        twin = name.replace("xmm", "xmp").replace("pfast", "mfast").replace("pslow", "mslow")
+        twin = twin.replace("bypassm", "bypassp")
+        if "tail" not in name:
+            matched_pair(DEVICES[name], DEVICES[twin])
+    matched_pair(DEVICES["xcoupling.xmclamppp"], DEVICES["xcoupling.xmclampnp"])
+    matched_pair(DEVICES["xcoupling.xmclamppn"], DEVICES["xcoupling.xmclampnn"])
+    matched_pair(DEVICES["xcoupling.xccp"], DEVICES["xcoupling.xccn"])
+    half = layout.create_cell("preamp_half")
+    pins, axis_pins = [], []
+
+    # LOADS
+    canvas = block
+    y_slow = -20.3
+    slow, slow_head, slow_bottom, _ = resistor_array(DEVICES["xpreamp.xrslowp"], DEVICES["xpreamp.xrslowm"], y_slow)
+    y_load = snap(slow_bottom - 1.5 - 19.7)
+    load, load_head, load_bottom, load_top = resistor_array(DEVICES["xpreamp.xrloadp"], DEVICES["xpreamp.xrloadm"], y_load)
+    if load_top > slow_bottom - 0.5:
+        raise LayoutError("the load array reaches the slow load array")
+
+    # PMOS ROW
+    eqp = DEVICES["xcoupling.xmeqp"]
+    eqp = unit(eqp, "", eqp.nodes, ng=1)  # one finger across the axis, outp on the left strip and outn on the right
+    tall_p = max([eqp.w * 1e6] + [DEVICES[name].w / DEVICES[name].ng * 1e6 for name, edge, side in PREAMP_P])
+    bar_p = snap(load_bottom - 0.7)
+    y_p = snap(bar_p - 0.45 - tall_p)
+    rail_p = y_p - 1.0
+    strips, gate, tall = fet(eqp, -0.405, y_p, "under")
+    gate_pin(axis_pins, "p1sb", gate)
+    for x in strips:
+        m1_line(x, y_p + tall, x, bar_p)
+    canvas = half
+    drains, sources, gates = [], [], {}
+    for name, edge, side in PREAMP_P:
+        device = DEVICES[name]
+        cell = pcell("pmos", {"w": um(device.w), "l": um(device.l), "ng": str(device.ng), "model": device.model})
+        width = max(shapes(cell, "activ"), key=lambda box: box.width() * box.height()).width()
+        strips, gate, tall = fet(device, edge - width, y_p, side)
+        gate_pin(pins, device.nodes[1], gate)
+        # drains on the odd strips of a two-finger device, on the right strip of a single one
+        inner = strips[1::2] if device.ng > 1 else strips[1:]
+        outer = strips[0::2] if device.ng > 1 else strips[:1]
+        if device.nodes[0] == "outp":
+            for x in inner:
+                m1_line(x, y_p + tall, x, bar_p)
+                drains.append(x)
+        else:
+            gates["midm"] = (inner[0], y_p + tall - 0.5)
+            strip_via(*gates["midm"])
+        for x in outer:
+            m1_line(x, y_p, x, rail_p)
+            sources.append(x)
+        if "bypass" in name:
+            gates["bypass_vdd"] = (outer[0], y_p + 0.4)
+            strip_via(*gates["bypass_vdd"])
+    ntap_x = tap("n", min(edge for name, edge, side in PREAMP_P) - 3.0, y_p, tall_p)
+    ntap_x = snap(ntap_x)
+    strip_pin(pins, "vdd", ntap_x, y_p + tall_p / 2)
+    m1_line(ntap_x, y_p + tall_p / 2, ntap_x, rail_p, 0.26)
+    m1_line(ntap_x, rail_p, 0.2, rail_p, 0.24)
+    m1_line(min(drains), bar_p, -0.255, bar_p, 0.26)
+    nwell_left = ntap_x - 0.9
+
+    # loads to the PMOS row
+    outp_end, midm_end = load[0], load[1]
+    m1_line(outp_end, load_head, outp_end, bar_p)
+    midm_x, bypass_vdd = gates["midm"], gates["bypass_vdd"]
+    via(1, midm_end, load_head, below=(0.46, 0.3), above=(0.29, 0.26))
+    m2_line(midm_end, load_head, midm_x[0], load_head)
+    via(1, slow[1], slow_head, below=(0.46, 0.3), above=(0.29, 0.26))
+    if abs(slow[1] - midm_x[0]) > 1e-6:
+        raise LayoutError(f"the bypass drain at {midm_x[0]:.2f} um is not under the slow load's end at {slow[1]:.2f} um")
+    m2_line(midm_x[0], slow_head, midm_x[0], midm_x[1])
+    via(1, slow[0], slow_head, below=(0.46, 0.3), above=(0.29, 0.26))
+    m2_line(slow[0], slow_head, slow[0], bypass_vdd[1])
+    m2_line(slow[0], bypass_vdd[1], bypass_vdd[0], bypass_vdd[1])
+
+    # NMOS ROW
+    tall_n = max(DEVICES[name].w / DEVICES[name].ng * 1e6 for name, edge, side in PREAMP_N)
+    y_n = snap(y_p - tall_n - 2.0)
+    bar_n = y_n + tall_n + 0.4
+    rail_n = y_n - 1.0
+    tail_level = y_n + min(DEVICES[name].w / DEVICES[name].ng * 1e6 for name, edge, side in PREAMP_N) - 1.0
+    canvas = block
+    eqn = DEVICES["xcoupling.xmeqn"]
+    strips, gate, tall = fet(eqn, -0.405, y_n, "under")
+    rect("poly", -0.8, gate[1] - 0.15, 0.8, gate[1] + 0.15)
+    for x in (-0.65, 0.65):
+        square("cont", x, gate[1], 0.16)
+        square("m1", x, gate[1], 0.36)
+        gate_pin(axis_pins, "p1s", (x, gate[1]))
+    for x in strips:
+        m1_line(x, y_n + tall, x, bar_n)
+    canvas = half
+    tails, pair_drain = [], None
+    for name, edge, side in PREAMP_N:
+        device = DEVICES[name]
+        if "tail" in name:
+            device = unit(device, ".a", device.nodes, w=device.w / 2, ng=device.ng // 2)
+        cell = pcell("nmos", {"w": um(device.w), "l": um(device.l), "ng": str(device.ng), "model": device.model})
+        width = max(shapes(cell, "activ"), key=lambda box: box.width() * box.height()).width()
+        strips, gate, tall = fet(device, edge - width, y_n, side)
+        gate_pin(pins, device.nodes[1], gate)
+        if device.nodes[0] == "outp":
+            pair_drain = strips[1]
+            m1_line(pair_drain, y_n + tall, pair_drain, bar_n)
+            tails += strips[0::2]
+            continue
+        # tails on the odd strips, VSS on the even ones, or the right and left strip of one finger
+        tails += strips[1::2]
+        for x in strips[0::2]:
+            m1_line(x, y_n, x, rail_n)
+    for x in tails:
+        strip_via(x, tail_level)
+    m2_line(min(tails), tail_level, 0.0, tail_level)
+    ptap_x = snap(tap("p", min(edge for name, edge, side in PREAMP_N) - 6.8, y_n, tall_n))
+    strip_pin(pins, "vss", ptap_x, y_n + tall_n / 2)
+    m1_line(ptap_x, y_n + tall_n / 2, ptap_x, rail_n, 0.26)
+    m1_line(ptap_x, rail_n, 0.2, rail_n, 0.24)
+    m1_line(pair_drain, bar_n, -0.255, bar_n, 0.26)
+
+    # PMOS row to NMOS row, on one Metal2 line beside the axis
+    link = -0.9
+    via(1, link, bar_p, below=(0.29, 0.26), above=(0.26, 0.29))
+    via(1, link, bar_n, below=(0.29, 0.26), above=(0.26, 0.29))
+    m2_line(link, bar_p, link, bar_n)
+
+    # CC
+    # Two units of each Cc and a dummy unit at the outer end, the p side's units in the left half-cell.
+    # The bottom plates of one side join on Metal5, the top plates on Metal4 under the array.
+    cc = DEVICES["xcoupling.xccp"]
+    unit_w, unit_l = cc.w / 2 * 1e6, cc.l * 1e6
+    y_c = snap(y_n - 8.8)
+    unit_cell = pcell("cmim", {"w": um(cc.w / 2), "l": um(cc.l)})
+    dummy_cell = pcell("cmim", {"w": um(DUMMY_CAP), "l": um(cc.l)})
+    x_a2 = -1.4 - unit_w
+    x_a1 = x_a2 - 1.7 - unit_w
+    x_dummy = x_a1 - 1.7 - DUMMY_CAP * 1e6
+    tops = []
+    for x, cell in ((x_a2, unit_cell), (x_a1, unit_cell), (x_dummy, dummy_cell)):
+        place(cell, x, y_c)
+        plate = shapes(cell, "tm1")[0]
+        xt = x + plate.right - 0.85
+        rect("tm1", x + plate.right - 1.7, y_c + plate.bottom + 1.0, x + plate.right, y_c - 1.78)
+        square("tv1", xt, y_c - 1.15, 0.42)
+        square("m5", xt, y_c - 1.15, 0.62)
+        tops.append(xt)
+    rect("m5", x_a1 + unit_w + 0.5, y_c + 1.0, x_a2 - 0.5, y_c + unit_l - 1.0)
+    for xt in tops[:2]:
+        via(4, xt, y_c - 1.15, below=(0.3, 0.3), above=(0.62, 0.62))
+    rect("m4", tops[1] - 0.15, y_c - 1.3, tops[0] + 0.15, y_c - 1.0)
+    via(3, tops[0], y_c - 1.15, below=(0.29, 0.5), above=(0.3, 0.3))
+    via(2, tops[0], y_c - 1.15, below=(0.26, 0.26), above=(0.29, 0.5))
+
+    # outp from the pair's drain to the bottom plate, through a Metal5 tab above the array
+    tab = y_c + unit_l + 1.15
+    rect("m5", pair_drain - 0.3, y_c + unit_l + 0.3, pair_drain + 0.3, tab + 0.31)
+    via(4, pair_drain, tab, below=(0.29, 0.5), above=(0.6, 0.6))
+    via(3, pair_drain, tab, below=(0.29, 0.5), above=(0.29, 0.5))
+    via(2, pair_drain, tab, below=(0.26, 0.26), above=(0.29, 0.5))
+    strip_via(pair_drain, y_n + 0.6)
+    m2_line(pair_drain, y_n + 0.6, pair_drain, tab)
+
+    # dummy unit with both plates on VSS
+    dummy_tie = snap(x_dummy + 0.4)
+    rect("m5", tops[2] - 0.31, y_c - 1.46, tops[2] + 0.31, y_c - 0.5)
+    rect("m5", dummy_tie - 0.3, y_c - 1.46, dummy_tie + 0.3, y_c - 0.5)
+    via(4, dummy_tie, y_c - 1.15, below=(0.29, 0.5), above=(0.6, 0.6))
+    via(3, dummy_tie, y_c - 1.15, below=(STUB, 0.3), above=(0.29, 0.5))
+    pins.append(("vss", dummy_tie, y_c - 1.15))
+
+    # CLAMPS
+    # The two clamps share the x of their drains with the top plates' Metal2 line, which runs down to both.
+    latp_x = tops[0]
+    y_cp = snap(y_c - 1.78 - 0.5 - 3.4)
+    y_cn = snap(y_cp - 2.6)
+    clamp_p, clamp_n = DEVICES["xcoupling.xmclamppp"], DEVICES["xcoupling.xmclamppn"]
+    strips_p, gate, tall_cp = fet(clamp_p, latp_x - 0.15, y_cp, "right")
+    gate_pin(pins, "p1ebd", gate)
+    strips_n, gate, tall_cn = fet(clamp_n, latp_x - 0.15, y_cn, "left")
+    gate_pin(pins, "p1eh", gate)
+    vcm_x = strips_p[1]
+    for x, y in ((latp_x, y_cp + tall_cp / 2), (vcm_x, y_cp + tall_cp / 2)):
+        strip_via(x, y)
+    m2_line(latp_x, y_c - 1.15, latp_x, y_cn + tall_cn / 2)
+    m2_line(vcm_x, y_cp + tall_cp / 2, vcm_x, y_cn + tall_cn / 2)
+    strip_pin(pins, "latp", latp_x, y_cn + tall_cn / 2)
+    strip_pin(pins, "vcm", vcm_x, y_cn + tall_cn / 2)
+    ntap_c = snap(tap("n", latp_x - 1.85, y_cp, tall_cp))
+    strip_pin(pins, "vdd", ntap_c, y_cp + tall_cp / 2)
+    ptap_c = snap(tap("p", latp_x - 1.37, y_cn, tall_cn))
+    strip_pin(pins, "vss", ptap_c, y_cn + tall_cn / 2)
+    rect("nwell", ntap_c - 0.8, y_cp - 0.6, -1.1, y_cp + tall_cp + 0.4)
+
+    # pins of the half-cell, drawn in it and mirrored with it
+    for net, x, y in pins:
+        square("m3", x, y, STUB, 0.3)
+
+    # HALVES
+    canvas = block
+    block.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.R0, pya.DVector(0, 0))))
+    block.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90, pya.DVector(0, 0))))
+    rect("nwell", nwell_left, y_p - 0.6, -nwell_left, y_p + tall_p + 0.4)
+    for net, x, y in axis_pins:
+        square("m3", x, y, STUB, 0.3)
+    # The half-cell is drawn with the p side's names, and its mirrored copy is the p side, because the
+    # sampler's rows have inm on the right.
+    row.pins = [(PREAMP_TWINS.get(net, net), x, y) for net, x, y in pins] + [(net, -x, y) for net, x, y in pins] + axis_pins
+    row.bottom = y_cn - 1.2
+    row.roof = 0.5
+    cc_half = -x_dummy + 1.0
+    row.keepout.append((None, 0.0, cc_half, y_c - 1.9, y_c + unit_l + 1.6))
+    row.keepout.append((PREAMP_OWNER, 0.0, max(-block.dbbox().left, block.dbbox().right) + 0.5, row.bottom, row.roof))
+
+
 # ROWS
 # Each row is drawn at the origin in a cell of its own and then placed under the channel above it.
 rows = []
@@ -769,6 +1097,8 @@ for index, (kind, items) in enumerate(FLOORPLAN):
     canvas = row.cell = layout.create_cell(f"{BLOCK}_row{index}")
     if kind == "block":
         latch_block(row)
+    elif kind == "preamp":
+        preamp_block(row)
     elif kind in "np":
         row.roof = height(pair_units(items)) + (0.6 if kind == "p" else 0.3)
         mos_row(row, items, 0.0)
@@ -781,14 +1111,14 @@ for index, (kind, items) in enumerate(FLOORPLAN):
     rows.append(row)
 canvas = top
 # the latch block is drawn about its own axis, with the buffer beyond its right end
-AXIS = snap(max(max(-row.cell.dbbox().left, row.cell.dbbox().right) if row.kind == "block" else row.cell.dbbox().width() / 2
+AXIS = snap(max(max(-row.cell.dbbox().left, row.cell.dbbox().right) if row.kind in ("block", "preamp") else row.cell.dbbox().width() / 2
                 for row in rows) + 3.0)
 
 
 def centre(row):
     # a transistor row with both sides of a pair is centred on its mirror plane, found from those pins, and
     # the capacitor and resistor arrays, whose pins sit at one corner of each unit, on their box
-    if row.kind == "block":
+    if row.kind in ("block", "preamp"):
         return 0.0
     nets = {pin[0] for pin in row.pins}
     xs = [x for net, x, level in row.pins if net in TWIN and set(TWIN[net]) <= nets]
@@ -917,7 +1247,8 @@ def trunk(net, x, low, high, wide):
 
 # Metal5 is free but for the capacitor plates, so the pair trunks pass over the rows next to the axis and
 # through the gaps between capacitor units, and meet their Metal4 tracks wherever they cross them.
-plates = [(owner, x, half, min(bottom, row.bottom), roof) for row in rows for owner, x, half, bottom, roof in row.keepout]
+plates = [(owner, x, half, min(bottom, row.bottom), roof) for row in rows for owner, x, half, bottom, roof in row.keepout
+          if owner != PREAMP_OWNER]
 upper = list(plates)
 
 
@@ -964,7 +1295,22 @@ for net in trunked:
     trunk_x[net] = x
     trunk(net, x, low, high, wide)
 
-# The latch inputs' trunks run on down over the PMOS row of the latch block to its straps.
+# The latch inputs' trunks run on down over the PMOS row of the latch block to its straps. A latch input
+# with a track in one channel only runs down from its pin.
+# with a track in one channel only runs down from beside its pin, at mirrored places clear of the other's stubs.
+latch_rows = [row for row in rows if row.kind == "block"]
+if latch_rows and all(net in channels and net not in trunk_x for net in ("latp", "latn")):
+    latch_row = latch_rows[0]
+
+    def clear(net, x):
+        return all(other == net or abs(other_x + latch_row.dx - x) >= STUB + 0.21 for other, other_x, bottom, roof in latch_row.m5)
+
+    offset = min(pin[1] for pin in channels["latp"][0].pins if pin[0] == "latp") - AXIS
+    side = 1 if offset > 0 else -1
+    distance = nearest(lambda d: clear("latp", AXIS + side * d) and clear("latn", AXIS - side * d), abs(offset), least=abs(offset))
+    for net, x in (("latp", AXIS + side * distance), ("latn", AXIS - side * distance)):
+        trunk_x[net] = x
+        via(4, x, channels[net][0].tracks[net], below=(0.4, TRACK), above=(TRACK, 0.4))
 for row in rows:
     if row.kind != "block":
         continue
