@@ -996,7 +996,7 @@ def preamp_block(row):
     m1_line(pair_drain, bar_n, -0.255, bar_n, 0.26)
 
     # PMOS row to NMOS row, on one Metal2 line beside the axis
-    link = -0.9
+    link = -1.5
     via(1, link, bar_p, below=(0.29, 0.26), above=(0.26, 0.29))
     via(1, link, bar_n, below=(0.29, 0.26), above=(0.26, 0.29))
     m2_line(link, bar_p, link, bar_n)
@@ -1009,7 +1009,7 @@ def preamp_block(row):
     y_c = snap(y_n - 8.8)
     unit_cell = pcell("cmim", {"w": um(cc.w / 2), "l": um(cc.l)})
     dummy_cell = pcell("cmim", {"w": um(DUMMY_CAP), "l": um(cc.l)})
-    x_a2 = -1.4 - unit_w
+    x_a2 = -1.8 - unit_w  # leaves room for the input pair's Metal5 trunks beside the axis
     x_a1 = x_a2 - 1.7 - unit_w
     x_dummy = x_a1 - 1.7 - DUMMY_CAP * 1e6
     tops = []
@@ -1024,9 +1024,10 @@ def preamp_block(row):
     rect("m5", x_a1 + unit_w + 0.5, y_c + 1.0, x_a2 - 0.5, y_c + unit_l - 1.0)
     for xt in tops[:2]:
         via(4, xt, y_c - 1.15, below=(0.3, 0.3), above=(0.62, 0.62))
-    rect("m4", tops[1] - 0.15, y_c - 1.3, tops[0] + 0.15, y_c - 1.0)
-    via(3, tops[0], y_c - 1.15, below=(0.29, 0.5), above=(0.3, 0.3))
-    via(2, tops[0], y_c - 1.15, below=(0.26, 0.26), above=(0.29, 0.5))
+    latp_x = snap(x_a2 + unit_w - 0.64)
+    rect("m4", tops[1] - 0.15, y_c - 1.3, max(tops[0], latp_x) + 0.15, y_c - 1.0)
+    via(3, latp_x, y_c - 1.15, below=(0.29, 0.5), above=(0.3, 0.3))
+    via(2, latp_x, y_c - 1.15, below=(0.26, 0.26), above=(0.29, 0.5))
 
     # outp from the pair's drain to the bottom plate, through a Metal5 tab above the array
     tab = y_c + unit_l + 1.15
@@ -1038,16 +1039,14 @@ def preamp_block(row):
     m2_line(pair_drain, y_n + 0.6, pair_drain, tab)
 
     # dummy unit with both plates on VSS
-    dummy_tie = snap(x_dummy + 0.4)
-    rect("m5", tops[2] - 0.31, y_c - 1.46, tops[2] + 0.31, y_c - 0.5)
-    rect("m5", dummy_tie - 0.3, y_c - 1.46, dummy_tie + 0.3, y_c - 0.5)
+    dummy_tie = snap(x_dummy + 0.8)
+    rect("m5", dummy_tie - 0.3, y_c - 1.46, tops[2] + 0.31, y_c - 0.5)
     via(4, dummy_tie, y_c - 1.15, below=(0.29, 0.5), above=(0.6, 0.6))
     via(3, dummy_tie, y_c - 1.15, below=(STUB, 0.3), above=(0.29, 0.5))
     pins.append(("vss", dummy_tie, y_c - 1.15))
 
     # CLAMPS
     # The two clamps share the x of their drains with the top plates' Metal2 line, which runs down to both.
-    latp_x = tops[0]
     y_cp = snap(y_c - 1.78 - 0.5 - 3.4)
     y_cn = snap(y_cp - 2.6)
     clamp_p, clamp_n = DEVICES["xcoupling.xmclamppp"], DEVICES["xcoupling.xmclamppn"]
@@ -1084,8 +1083,9 @@ def preamp_block(row):
     row.pins = [(PREAMP_TWINS.get(net, net), x, y) for net, x, y in pins] + [(net, -x, y) for net, x, y in pins] + axis_pins
     row.bottom = y_cn - 1.2
     row.roof = 0.5
-    cc_half = -x_dummy + 1.0
-    row.keepout.append((None, 0.0, cc_half, y_c - 1.9, y_c + unit_l + 1.6))
+    outer, inner = x_dummy - 0.6, x_a2 + unit_w + 0.6
+    for side in (-1, 1):
+        row.keepout.append((None, side * (outer + inner) / 2, (inner - outer) / 2, y_c - 1.9, y_c + unit_l + 1.6))
     row.keepout.append((PREAMP_OWNER, 0.0, max(-block.dbbox().left, block.dbbox().right) + 0.5, row.bottom, row.roof))
 
 
