@@ -145,9 +145,9 @@ SR_STRAPS = {"decidep": [1], "decidem": [2], "xsr.qbar": [4], "xsr.qint": [5], "
 STRAP_PITCH = 0.55
 
 # PREAMP AND COUPLING
-# The p-side half-cell carries outp, its twin outn. Each entry names the device, the right edge of its
-# active area in the half-cell (the axis at x = 0, the half-cell to its left) and the side of its gate
-# contact. Tails are split in halves, one in each half-cell.
+# The half-cell is drawn with the p side's devices and nets. Each entry names the device, the right edge
+# of its active area in the half-cell (the axis at x = 0, the half-cell to its left) and the side of its
+# gate contact. Tails are split in halves, one in each half-cell.
 PREAMP_P = [("xpreamp.xmbleedpfast", -1.4, "left"), ("xpreamp.xmbypassm", -6.15, "left"),
             ("xpreamp.xmbleedpslow", -8.0, "left")]
 PREAMP_N = [("xpreamp.xmm", -1.3, "left"), ("xpreamp.xmtailslow", -4.3, "left"),
@@ -778,8 +778,8 @@ def latch_block(row):
 # PREAMP BLOCK
 # The preamp, Cc, the equalizer and the latch-side clamps. Rows from the top: the slow loads, the loads,
 # the PMOS row (bleeds, bypass, equalizer PMOS on the axis), the NMOS row (pair, tails, equalizer NMOS on
-# the axis), Cc and the two clamp rows. The p-side half-cell is drawn once and placed again mirrored about
-# the axis, and every wire inside the block is written here on Metal1 and Metal2. Only the block's ports
+# the axis), Cc and the two clamp rows. The half-cell is drawn once and placed again mirrored about the
+# axis, and every wire inside the block is written here on Metal1 and Metal2. Only the block's ports
 # leave it, each from a Metal3 pin that the channel below picks up.
 def fet(device, x, y0, gate_side):
     cell = pcell("nmos" if device.model.endswith("nmos") else "pmos",
@@ -896,7 +896,7 @@ def preamp_block(row):
 
     # PMOS ROW
     eqp = DEVICES["xcoupling.xmeqp"]
-    eqp = unit(eqp, "", eqp.nodes, ng=1)  # one finger across the axis, outp on the left strip and outn on the right
+    eqp = unit(eqp, "", eqp.nodes, ng=1)  # one finger across the axis, one output on each strip
     tall_p = max([eqp.w * 1e6] + [DEVICES[name].w / DEVICES[name].ng * 1e6 for name, edge, side in PREAMP_P])
     bar_p = snap(load_bottom - 0.7)
     y_p = snap(bar_p - 0.45 - tall_p)
@@ -1002,7 +1002,7 @@ def preamp_block(row):
     m2_line(link, bar_p, link, bar_n)
 
     # CC
-    # Two units of each Cc and a dummy unit at the outer end, the p side's units in the left half-cell.
+    # Two units of each Cc and a dummy unit at the outer end, one side's units in the half-cell.
     # The bottom plates of one side join on Metal5, the top plates on Metal4 under the array.
     cc = DEVICES["xcoupling.xccp"]
     unit_w, unit_l = cc.w / 2 * 1e6, cc.l * 1e6
