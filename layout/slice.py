@@ -160,6 +160,7 @@ PREAMP_DEVICES = [name for name, edge, side in PREAMP_P + PREAMP_N] + PREAMP_AXI
     "xcoupling.xmclampnp", "xcoupling.xmclampnn"]
 PREAMP_TWINS = {"inm": "inp", "inp": "inm", "latp": "latn", "latn": "latp"}
 PREAMP_OWNER = "preamp block"
+PREAMP_ROOF = 0.5
 
 
 def names(item):
@@ -883,7 +884,7 @@ def preamp_block(row):
     matched_pair(DEVICES["xcoupling.xmclamppn"], DEVICES["xcoupling.xmclampnn"])
     matched_pair(DEVICES["xcoupling.xccp"], DEVICES["xcoupling.xccn"])
     half = layout.create_cell("preamp_half")
-    pins, axis_pins = [], []
+    pins, axis_pins, rising = [], [], []
 
     # LOADS
     canvas = block
@@ -976,12 +977,15 @@ def preamp_block(row):
         cell = pcell("nmos", {"w": um(device.w), "l": um(device.l), "ng": str(device.ng), "model": device.model})
         width = max(shapes(cell, "activ"), key=lambda box: box.width() * box.height()).width()
         strips, gate, tall = fet(device, edge - width, y_n, side)
-        gate_pin(pins, device.nodes[1], gate)
         if device.nodes[0] == "outp":
+            # the input rises on Metal3 to the sampler's channel above the block
+            gate_pin(rising, device.nodes[1], gate)
+            rect("m3", gate[0] - STUB / 2, gate[1], gate[0] + STUB / 2, PREAMP_ROOF)
             pair_drain = strips[1]
             m1_line(pair_drain, y_n + tall, pair_drain, bar_n)
             tails += strips[0::2]
             continue
+        gate_pin(pins, device.nodes[1], gate)
         # tails on the odd strips, VSS on the even ones, or the right and left strip of one finger
         tails += strips[1::2]
         for x in strips[0::2]:
@@ -1081,8 +1085,10 @@ def preamp_block(row):
     # The half-cell is drawn with the p side's names, and its mirrored copy is the p side, because the
     # sampler's rows have inm on the right.
     row.pins = [(PREAMP_TWINS.get(net, net), x, y) for net, x, y in pins] + [(net, -x, y) for net, x, y in pins] + axis_pins
+    row.rising = [(PREAMP_TWINS.get(net, net), x, PREAMP_ROOF - 0.15) for net, x, y in rising]
+    row.rising += [(net, -x, PREAMP_ROOF - 0.15) for net, x, y in rising]
     row.bottom = y_cn - 1.2
-    row.roof = 0.5
+    row.roof = PREAMP_ROOF
     outer, inner = x_dummy - 0.6, x_a2 + unit_w + 0.6
     for side in (-1, 1):
         row.keepout.append((None, side * (outer + inner) / 2, (inner - outer) / 2, y_c - 1.9, y_c + unit_l + 1.6))
@@ -1181,6 +1187,11 @@ for row in rows:
         take(net, WIDE if net in SUPPLIES else TRACK)
     y = level - 0.5
 
+# A pin that rises joins the channel above its row, and its stub runs up to the track there.
+for index, row in enumerate(rows):
+    for net, x, level in getattr(row, "rising", []):
+        rows[index - 1].pins.append((net, snap(x + row.dx), level + row.dy))
+
 # STUBS
 occupied = [box for row in rows for box in row.keepout]
 for row in rows:
@@ -1199,7 +1210,7 @@ for row in rows:
             via(3, x, track, below=(STUB, 0.3), above=(0.29, 0.29))
         else:
             via(2, x, track, below=(0.29, TRACK), above=(STUB, 0.3))
-        occupied.append((net, x, STUB / 2, end - 0.15, level + 0.15))
+        occupied.append((net, x, STUB / 2, min(end - 0.15, level + 0.15), max(end - 0.15, level + 0.15)))
 
 # TRUNKS
 # A net with tracks in several channels gets one vertical Metal3 trunk. The two sides of a pair get trunks
