@@ -1013,7 +1013,7 @@ def preamp_block(row):
     y_c = snap(y_n - 8.8)
     unit_cell = pcell("cmim", {"w": um(cc.w / 2), "l": um(cc.l)})
     dummy_cell = pcell("cmim", {"w": um(DUMMY_CAP), "l": um(cc.l)})
-    x_a2 = -1.8 - unit_w  # leaves room for the input pair's Metal5 trunks beside the axis
+    x_a2 = -1.8 - unit_w  # keeps the p1s and p1sb stubs clear of the bottom plates
     x_a1 = x_a2 - 1.7 - unit_w
     x_dummy = x_a1 - 1.7 - DUMMY_CAP * 1e6
     tops = []

@@ -484,9 +484,10 @@ coordinates. Metal1 bars at the top of each row join the drains, Metal1 rails
 under the rows carry the supplies, one Metal2 line joins the PMOS row's drains
 to the NMOS row's, and a Metal5 tab above Cc takes outp from the pair's drain
 to the bottom plates. The loads' output ends are the segments next to the
-drains, 2.1 um from the axis. Only the block's ports leave it, each from a
-Metal3 pin that the channel below picks up. The sampler's clamps are now a
-row of their own and stay on the router with the rest of the sampler.
+drains, 2.1 um from the axis. The block's ports leave it from Metal3 pins
+that the channel below picks up, except the pair's gates, which rise on
+Metal3 to the sampler's channel above the block. The sampler's clamps are now
+a row of their own and stay on the router with the rest of the sampler.
 
 The matching structures changed with the mirroring. Each load array
 alternates A B A B, interdigitated and its own mirror image with the two
@@ -496,7 +497,7 @@ axis, without A B B A or dummies. The joints of the two resistors in an array
 cross, so those of B run 0.6 um further out than those of A. These are the
 only wires of the block that are not mirrored.
 
-The slice is 42.45 x 193.9 um. `make layout` and `make rules` pass, and
+The slice is 42.45 x 192.9 um. `make layout` and `make rules` pass, and
 `signoff run signoff/slice.toml` passes DRC, LVS and extraction and gives 0
 wrong decisions at typical, slow and fast. Attempt 4 had 4 wrong at slow.
 
@@ -505,45 +506,46 @@ that run.
 
 | Net | Attempt 4 (fF) | Attempt 5 (fF) |
 |---|---|---|
-| outp / outn | 45.5 / 44.5 | 12.36 / 12.36 |
-| latp / latn | 19.1 / 17.9 | 16.43 / 17.19 |
+| outp / outn | 45.5 / 44.5 | 11.57 / 11.57 |
+| latp / latn | 19.1 / 17.9 | 15.78 / 16.54 |
 | dip / din | 17.7 / 16.9 | 17.76 / 16.92 |
 | decidep / decidem | 16.8 / 17.3 | 16.82 / 17.33 |
-| inp / inm | 17.5 / 15.7 | 23.42 / 22.67 |
+| inp / inm | 17.5 / 15.7 | 17.08 / 16.44 |
 
 The outputs are equal to within 0.01 fF and every coupling of outp has its
-twin on outn, but they still carry 12.4 fF, not 5. Of this, 2.55 fF is to
-VSS, 2.43 fF to VDD, 1.65 fF between the two outputs, 1.52 fF to inm, the
-gate of outp's own pair device, and 1.32 fF to latp outside the Cc device.
-The inputs gained 6 to 7 fF, since their Metal5 trunks now run down the
-length of the block beside the axis.
-`python3 layout/symmetry.py` on the extracted netlist finds two couplings
-over its limits, inp/inm to VSS (2.17 fF apart, in the sampler rows) and
-latp/latn to VDD (1.36 fF apart, which attempt 4 also showed, at 0.61 fF).
-The mV version on /work/main gives a sum of -0.03 mV at VIN (-0.17 mV for
-attempt 4) and still counts 6 couplings and 8 nets over their fF limits.
+twin on outn, but they still carry 11.6 fF, not 5. Of this, 2.60 fF is to
+VSS, 2.43 fF to VDD, 1.81 fF between the two outputs, 1.32 fF to latp
+outside the Cc device and 0.96 fF to pbiasfast.
+`python3 layout/symmetry.py` on the extracted netlist finds three couplings
+over its limits, inp/inm to VSS (2.05 fF apart) and to the sampler's bottom
+plates (1.10 fF apart), both in the sampler rows, and latp/latn to VDD
+(1.36 fF apart, which attempt 4 also showed, at 0.61 fF). The mV version on
+/work/main gives a sum of -0.03 mV at VIN (-0.17 mV for attempt 4) and still
+counts 6 couplings and 8 nets over their fF limits.
 
 The threshold bench ran on the extracted slice with
 `signoff sim build/caurex_layout.toml threshold --samples 0 --at speed=1`,
-tap 8, without mismatch. Its error_mv is +5.78 mV at slow, +0.16 mV at
-typical and +0.47 mV at fast, where attempt 4 gave +4.84, -0.78 and -0.78 mV.
-The first placement of Cc, 0.4 um nearer the axis, left the input trunks no
-room beside it, so they ran round the array next to the port trunks on one
-side only. Inp then had 0.10 fF more to p1eh than inm, and the bench gave
-+6.41 mV at slow and +1.09 mV at typical.
+tap 8, without mismatch. Its error_mv is +4.22 mV at slow, -0.16 mV at
+typical and +0.16 mV at fast, where attempt 4 gave +4.84, -0.78 and -0.78 mV.
+Two earlier states of this drawing show where the inputs go. With the pair's
+gates on pins in the channel below, the input trunks had to pass Cc. With Cc
+0.4 um nearer the axis they ran round the array, the left one beside the port
+trunks, inp had 0.10 fF more to p1eh than inm, and the bench gave +6.41 mV at
+slow and +1.09 mV at typical. With Cc moved out they passed beside the axis,
+the inputs carried 23.4 and 22.7 fF, and the bench gave +5.78, +0.16 and
++0.47 mV at slow, typical and fast.
 
 The slow deck of that bench was run again in ngspice with edited copies of
 the extracted netlist. With every wire capacitor removed it gives -0.78 mV,
-and with every p/n coupling replaced by the mean of the two it stays at
-+5.78 mV, so the shift at slow comes from wire load common to both sides.
-Removing only the wire on latp and latn gives +2.97 mV, only that on outp and
-outn +5.47 mV, and only that on the latch and SR nodes -5.78 mV. The bench
-resolves 0.31 mV.
+and with every p/n coupling replaced by the mean of the two +4.53 mV, so the
+shift at slow comes from wire load common to both sides. Removing only the
+wire on latp and latn gives +2.03 mV, only that on outp and outn +4.53 mV,
+and only that on the latch and SR nodes -6.09 mV. The bench resolves
+0.31 mV.
 
-Not done: the outputs are at 12.4 fF against the 5 fF target, the
-threshold at slow is 6.6 mV from the wire-free drawing, the inputs carry more
-wire than before, and τ_track, τ_AZ and the converter bench on extracted
-slices were not run.
+Not done: the outputs are at 11.6 fF against the 5 fF target, the
+threshold at slow is 5.0 mV from the wire-free drawing, and τ_track, τ_AZ and
+the converter bench on extracted slices were not run.
 
 ## Crossings
 
