@@ -204,18 +204,20 @@ typical, speed 1, schematic (Run D).
 
 ![Slice layout](slice_layout.png)
 
-The drawn slice, 42.2 x 213.4 um (layout/slice.py). It passes DRC, LVS and
-C-only extraction (signoff/slice.toml), but its extraction does not hold the
-threshold yet, so no figure above comes from it.
+The drawn slice, 42.45 x 192.9 um (layout/slice.py), with the preamp's
+output side, the latch and the SR stage as mirrored half-cells. It passes
+DRC, LVS and C-only extraction (signoff/slice.toml), but its extraction does
+not hold the threshold at slow yet, so no figure above comes from it.
 
 ## Open items
 
 Every figure above is from the schematic or the model. The specification
-holds threshold_sigma and decision_time on the extracted slice; after three
-layout attempts the extraction moves the threshold by +6 to +16 mV, so these
-two rows stand in signoff/pending with their attempts in the design notes.
-Each tap against
-VCM at the reference sampling edge reads 0.3 to 5.4 mV in the kickback bench
+holds threshold_sigma and decision_time on the extracted slice. The fifth
+drawing's extraction puts slice 8's threshold -0.16 / +4.22 / +0.16 mV from
+its tap at typical / slow / fast (speed 1, no mismatch), where the schematic
+gives -0.2 to +0.5 mV, so these two rows stand in signoff/pending with the
+attempts in the design notes. Each tap against VCM at the reference sampling
+edge reads 0.3 to 5.4 mV in the kickback bench
 against a 2 mV design target, and CI's time is over its budget; both are
 pending too. The macro holds 20 pF of cap_cmim on VCM (four 57.7 x 57.7 um
 plates, 13,300 um2) in the ladder block.
