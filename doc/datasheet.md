@@ -214,8 +214,9 @@ not hold the threshold at slow yet, so no figure above comes from it.
 Every figure above is from the schematic or the model. The specification
 holds threshold_sigma and decision_time on the extracted slice. The fifth
 drawing's extraction puts slice 8's threshold -0.16 / +4.22 / +0.16 mV from
-its tap at typical / slow / fast (speed 1, no mismatch), where the schematic
-gives -0.2 to +0.5 mV, so these two rows stand in signoff/pending with the
+its tap at typical / slow / fast (threshold bench on the extracted slice,
+speed 1, no mismatch, design runs named in the design notes, slice layout
+attempt 5), where the schematic gives -0.2 to +0.5 mV, so these two rows stand in signoff/pending with the
 attempts in the design notes. Each tap against VCM at the reference sampling
 edge reads 0.3 to 5.4 mV in the kickback bench
 against a 2 mV design target, and CI's time is over its budget; both are
