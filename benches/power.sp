@@ -2,6 +2,7 @@ Caurex macro power over 16 conversions of a near-Nyquist sine
 .include $ROOT/ip/caurex.sp
 .include $ROOT/ip/sampler.sp
 .include $ROOT/ip/slice.sp
+.include $ROOT/benches/encoder_load.inc
 
 .option rshunt=1e9
 
@@ -40,6 +41,26 @@ rclk clkgen clk 50
 * DEVICE
 xdut vin vrefp vrefn vcm ibias clk speed therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8
 + therm9 therm10 therm11 therm12 therm13 therm14 therm15 dclk vddpin vss caurex
+
+* ENCODER INPUTS
+* the charge into THERM and DCLK comes from VDD through the macro; the cells' own supply is not counted
+vvddload vddload 0 {vdd}
+xload1 therm1 vddload vss encoder_therm_load
+xload2 therm2 vddload vss encoder_therm_load
+xload3 therm3 vddload vss encoder_therm_load
+xload4 therm4 vddload vss encoder_therm_load
+xload5 therm5 vddload vss encoder_therm_load
+xload6 therm6 vddload vss encoder_therm_load
+xload7 therm7 vddload vss encoder_therm_load
+xload8 therm8 vddload vss encoder_therm_load
+xload9 therm9 vddload vss encoder_therm_load
+xload10 therm10 vddload vss encoder_therm_load
+xload11 therm11 vddload vss encoder_therm_load
+xload12 therm12 vddload vss encoder_therm_load
+xload13 therm13 vddload vss encoder_therm_load
+xload14 therm14 vddload vss encoder_therm_load
+xload15 therm15 vddload vss encoder_therm_load
+xloaddclk dclk vddload vss encoder_dclk_load
 
 * the step bounds only the quiet stretches, and the error control resolves every edge
 .tran {period/50} {tstop}
