@@ -329,3 +329,11 @@ the design met its row without it).
      - Run CI at 7de304c: 52.2 min and 269 CPU minutes, against 32.6 min
        and 171 CPU minutes at 3f69391; ci_time in signoff/pending
      - open: CI's CPU rose
+   * - 31
+     - The power bench left THERM and DCLK open. With the encoder's
+       inputs as load, power_160 read 3.993 mW.
+     - moderate
+     - Encoder inputs and wire as the bench's load; bias diode 4.12 um,
+       preamp currents 97 %.
+     - power_160 (Run CI)
+     - met

@@ -2,7 +2,9 @@
 * REFERENCE DIODES
 * 10 uA from the IBIAS pin, L = 1 um so the tail legs mirror it with little VDS error at 0.2 V
 * the pin itself is the NMOS gate line that the slices take as nbias
-xmndiode ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The diode is 4.12 um against the fast tail's 4 um fingers, so the tails and bleeds carry 97 % of
+* their width ratios. That pays for the encoder's inputs on THERM and DCLK at 160 MS/s (design notes).
+xmndiode ibias ibias vss vss sg13_lv_nmos w=4.12u l=1u ng=1 as=1.40p ad=1.40p ps=8.92u pd=8.92u
 xmnref pbias ibias vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * the PMOS diode matches the bleed fingers of the preamp at L = 1.5 um
 xmpdiode pbias pbias vdd vdd sg13_lv_pmos w=6u l=1.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u

@@ -6,12 +6,12 @@ xmp outn inp tail vss sg13_lv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u 
 xmm outp inm tail vss sg13_lv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * TAIL
-* 25 uA always and 80 uA more at SPEED = 1, 2.5 and 8 times the bias diode
+* 24 uA always and 78 uA more at SPEED = 1, from 2.43 and 7.77 times the bias diode's 10 uA
 xmtailslow tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmtailfast tail nbiasfast vss vss sg13_lv_nmos w=32u l=1u ng=8 as=7.48p ad=6.08p ps=49.44u pd=35.04u
 
 * BLEED
-* 8 and 25 uA of each side come from PMOS sources, so RL can be 20 kohm for a 0.35 V drop
+* 7.8 and 24 uA of each side come from PMOS sources, so RL can be 20 kohm for a drop near 0.31 V
 * L = 1.5 um keeps them saturated with 0.3 V across, where L = 1 um halved the gain at ff, and
 * longer ones slowed the output with their drain and overlap capacitance
 xmbleedpslow outp pbias vdd vdd sg13_lv_pmos w=4.8u l=1.5u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u

@@ -73,7 +73,7 @@ in the design notes:
 - The bleed sources are L = 2 um in 8 um fingers, not L = 1 um. At ff, 85 C the
   L = 1 um bleeds had only 0.24 V across them and more gds than the load, which
   the ideal bleed of the table arithmetic does not see.
-- The preamp pair is 10 um x 0.45 um with a 105 uA tail, not 7 um x 0.35 um with
+- The preamp pair is 10 um x 0.45 um with a 102 uA tail, not 7 um x 0.35 um with
   150 uA, to hold the gain above 6 at ff within the power budget.
 - The latch pull-downs driven by dip and din are 4 um x 0.4 um, and the input
   pair 8 um x 0.4 um. The first latch released its outputs after a few tens of

@@ -1373,6 +1373,82 @@ Kickback at 160 MS/s (design runs, schematic) reads 0.93 / 1.49 / 0.33 mV at
 typical / slow / fast, against 0.84 / 1.38 / 0.29 mV before; the limit is
 2 mV.
 
+## Power with the encoder as load
+
+The power bench left THERM[15:1] and DCLK open, so the charge that the SR
+stages and the clock generator put into the encoder's inputs and their wire
+was not counted, and power_160 passed with 0.048 mW to spare. The bench now
+loads each THERM line with three NAND inputs of the encoder and 20 fF of
+wire, and DCLK with the clock inputs of four flops and 30 fF, all on a supply
+of their own that is not counted (benches/encoder_load.inc). With that load
+the circuit of commit 895e5e7 gives 3.993 mW at 160 MS/s and 1.052 mW at
+40 MS/s (power bench, typical, schematic, `signoff sim` at commit 6384079),
+against 3.952 and 1.042 mW with the outputs open. The bench counts the power
+that enters the pins. Counted as the sources deliver it, with the
+references' 20 ohm and the whole 10 uA of IBIAS from VDD, the same run is
+about 0.022 mW higher, over the 4 mW limit.
+
+The bench's 16 conversions (conversions 4 to 20 of a 7/16 sine) stand for
+the settled circuit. A 100-conversion run of the same deck gave 3.9951 mW in
+that window and 3.9970 to 3.9979 mW in each later window of 16 conversions
+(design run, typical, schematic, an earlier form of the load with four
+devices a NAND input, 2 uW above the final one).
+
+Where VDD's 3.59 mW went at 160 MS/s (the same deck with a 0 V source in the
+supply of each instance, before the fix, earlier form of the load):
+
+| Part | mW |
+|---|---|
+| 15 preamps | 1.833 |
+| clock generator | 0.671 |
+| of which the drivers of p1b, strobe, strobeb, p1sb, p1ebd, p2b and p1s | 0.079, 0.075, 0.069, 0.067, 0.060, 0.059, 0.048 |
+| 15 latches | 0.550 |
+| 15 P1 bootstraps and switch gates (samplers) | 0.179 |
+| clamp boost | 0.129 |
+| input bootstrap | 0.099 |
+| 15 SR stages with THERM | 0.067 |
+| replica latch and SR stage | 0.049 |
+| bias | 0.013 |
+
+Each clock driver charges its line's switches and wire; its own drain and
+gate are a few per cent of that, so smaller drivers would buy little and
+slow the edges. The latches, SR stages and samplers are part of the drawn
+slice. That leaves the ladder's fast string (about 0.21 mW at SPEED = 1) and
+the preamp currents. Both were tried (power bench, typical, schematic, with
+the load; kickback bench at slow, schematic):
+
+| Change | power_160 | What else moved |
+|---|---|---|
+| fast string 1.35 kohm (segments 2.29 um long, end switches scaled) | -0.017 mW | kickback at slow 1.65 mV (1.49 mV before), VCM error at slow 4.53 mV (4.37) |
+| fast string 1.4 kohm | -0.022 mW | kickback at slow 1.71 mV |
+| fast string 1.5 kohm | -0.031 mW | kickback at slow 1.82 mV, VCM error at slow 4.68 mV |
+| bias diode 4.12 um rather than 4 um | -0.060 mW | power_40 -0.016 mW; preamp gain at fast 6.52 / 8.44 (6.66 / 8.55 before), at ff, 1.08 V, 85 C 6.43 / 7.53 (6.52 / 7.59), at typical 7.88 / 9.80 (8.01 / 9.89), speed 1 / speed 0 |
+
+The ladder would spend most of the kickback margin for half the saving, so
+the bias diode is now 4.12 um. The tails carry 24 and 78 uA and the bleeds
+7.8 and 24 uA, 97 % of their width ratios to the 10 uA of IBIAS. The plan
+keeps the preamp current off the list of power levers at SPEED = 0, where the
+specification fixes it at a quarter of the 160 MS/s current. The diode sets
+both speeds, so the quarter holds.
+
+The drawn slice carries two listed misses, so the change was also run with
+the extraction of the present slice layout in place of every slice's
+schematic (build/caurex_layout.toml, a copy of signoff/caurex.toml with a
+[[cell]] entry for the slice's layout; `signoff sim` at commit 6384079 and
+with the diode change, no mismatch, speed 1):
+
+| Drawn slices | Before | After |
+|---|---|---|
+| threshold bench, error at typical / slow / fast | -0.16 / +4.22 / +0.16 mV | -0.16 / +4.53 / +0.16 mV |
+| decision bench, typical / slow / fast | 1.086 / 1.728 / 0.826 ns | 1.087 / 1.726 / 0.827 ns |
+| kickback bench, typical / fast (at slow p1eh never rises above VDD and the bench finds no edge) | 3.00 / 3.39 mV | 2.96 / 3.39 mV |
+| converter bench, SNDR at slow / typical / fast | 7.74 / 18.96 / 25.95 dB | 7.75 / 18.95 / 25.95 dB |
+| converter bench, largest code error at slow / typical / fast | 10 / 2 / 1 LSB | 10 / 2 / 1 LSB |
+| power bench, 160 / 40 MS/s | 5.461 / 1.433 mW | 5.401 / 1.417 mW |
+
+The threshold at slow moved by one step of the bench's 0.31 mV resolution,
+7 % of its distance from the tap, and nothing else moved by more than 2 %.
+
 ## Model characterisation at slow, speed 1
 
 The clean-clone CI run at commit 4493b8c met every row except dnl, inl and
