@@ -241,9 +241,10 @@ the design met its row without it).
      - At most 5 fF of wire on each preamp output, Cc and the equalizer
        at the pair's drains, the strobe delay chosen again on extracted
        slices if the sampling delay moves.
-     - function and sndr at every corner with extracted slices; the
+     - function and sndr at every corner with extracted slices (with
+       every slice drawn, the converter fails at slow and typical); the
        sampling delay in the datasheet
-     - not built
+     - open
    * - 22
      - A fix of the P1E clamps adds charge onto VCM at the edge where Cs
        stores the tap against VCM, and the slice fixture loaded VCM with
@@ -269,9 +270,9 @@ the design met its row without it).
        PMOS clamp lines shrank with the NMOS-only sampler clamps;
        top-level estimates are to keep only the wire between slices once
        the slices are extracted.
-     - power_160 and power_40: 3.72 and 1.138 mW, 0.062 mW of reserve
-       at 40 MS/s (power table in the design notes)
-     - met
+     - power_160 and power_40: met on the schematic; with every slice
+       drawn, both rows are exceeded
+     - open
    * - 24
      - CI's own per-run targets add up to about 190 CPU minutes against
        the 100 that a 2-core machine allows, and tolerances cannot close

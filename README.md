@@ -31,9 +31,12 @@ on each configuration). "Schematic" means the hand-written netlists with
 junction areas and estimated wire loads at the drawn 42.2 um pitch, "model"
 the real-number model with parameters from the schematic's own slice benches,
 "logic" the encoder's RTL and "routed" the encoder after the stock OpenROAD
-flow. No figure comes from an extracted layout: the slice is drawn and passes
-DRC, LVS and extraction, but its extraction does not hold the threshold yet
-(signoff/pending). "slow" is ss, 1.08 V, -20 C and "fast" is ff, 1.32 V, 85 C.
+flow. No figure comes from an extracted layout. The slice is drawn and
+passes DRC, LVS and extraction, but it is not yet usable: with every slice
+drawn, the converter fails to convert at the slow corner, misses SNDR, INL
+and the code error at typical and kickback at every corner, and exceeds both
+power rows (signoff/pending). "slow" is ss, 1.08 V, -20 C and "fast" is ff,
+1.32 V, 85 C.
 
 | Row | Condition | typical | slow | fast | Limit | From |
 |---|---|---|---|---|---|---|

@@ -32,11 +32,11 @@ current. A registered thermometer-to-binary encoder with bubble correction
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) | one supply for the analog blocks, latches and clocks |
 | VIN | input | 0.35 to 0.85 V | single-ended input (1 LSB = 31.25 mV), characterised with a 50 ohm source |
 | VREFP, VREFN | input | 0.85 V, 0.35 V | references, characterised with 20 ohm sources |
-| VCM | input | 0.70 V | common mode of the preamplifier and latch inputs during autozero |
+| VCM | input | 0.70 V | common mode of the preamplifier and latch inputs during autozero, characterised with a 20 ohm source; it carries a steady draw, so a weaker source pulls it low |
 | IBIAS | input | 10 uA into the macro | reference current of the tail mirror |
 | CLK | input | 160 or 40 MHz, 50 % duty | the rising edge strobes the latches (effective sampling delay below) |
 | SPEED | input | 1 or 0 | 1 for 160 MS/s at full current, 0 for 40 MS/s at a quarter of the preamplifier current |
-| THERM[15:1] | output | CMOS | SR outputs, valid from 2 ns after the rising CLK edge to the next rising edge (the benches read THERM there) |
+| THERM[15:1] | output | CMOS | SR outputs, valid from 2 ns after the rising CLK edge to the next rising edge on the schematic (the benches read THERM there), later with the drawn slice at the slow corner |
 | DCLK | output | CMOS | rises at the falling CLK edge, while THERM is valid, and clocks the encoder |
 | CODE[3:0] | output | CMOS | encoder output, registered on DCLK |
 | RST_N | input | CMOS | encoder reset, active low, asynchronous |
@@ -206,19 +206,28 @@ typical, speed 1, schematic (Run D).
 
 The drawn slice, 42.45 x 192.9 um (layout/slice.py), with the preamp's
 output side, the latch and the SR stage as mirrored half-cells. It passes
-DRC, LVS and C-only extraction (signoff/slice.toml), but its extraction does
-not hold the threshold at slow yet, so no figure above comes from it.
+DRC, LVS and C-only extraction (signoff/slice.toml), but it is not yet
+usable: with every slice drawn, the converter fails to convert at the slow
+corner, misses SNDR, INL and the code error at typical and kickback at every
+corner, and exceeds both power rows. No figure above comes from it.
 
 ## Open items
 
 Every figure above is from the schematic or the model. The specification
-holds threshold_sigma and decision_time on the extracted slice. The fifth
-drawing's extraction puts slice 8's threshold -0.16 / +4.22 / +0.16 mV from
-its tap at typical / slow / fast (threshold bench on the extracted slice,
-speed 1, no mismatch, design runs named in the design notes, slice layout
-attempt 5), where the schematic gives -0.2 to +0.5 mV, so these two rows stand in signoff/pending with the
-attempts in the design notes. Each tap against VCM at the reference sampling
-edge reads 0.3 to 5.4 mV in the kickback bench
+holds threshold_sigma and decision_time on the extracted slice. In the
+threshold fixture, whose other 14 slices are stand-ins that carry the
+schematic's line loads, the fifth drawing's extraction puts slice 8's
+threshold -0.16 / +4.53 / +0.16 mV from its tap at typical / slow / fast
+(threshold bench on the extracted slice, speed 1, no mismatch, design runs
+named in the design notes, power with the encoder as load), where the
+schematic gives -0.2 to +0.5 mV. With every slice drawn the slice is not yet
+usable: the converter fails to convert at the slow corner, misses SNDR, INL
+and the code error at typical and kickback at every corner, and exceeds both
+power rows. The clamp boost does not lift p1eh far enough with the drawn
+slices' wire on that line, the drawn slices couple onto the lines that all
+slices share, and their switched wire costs power. These two rows stand in
+signoff/pending with the attempts in the design notes. Each tap against VCM
+at the reference sampling edge reads 0.3 to 5.4 mV in the kickback bench
 against a 2 mV design target, and CI's time is over its budget; both are
 pending too. The macro holds 20 pF of cap_cmim on VCM (four 57.7 x 57.7 um
 plates, 13,300 um2) in the ladder block.

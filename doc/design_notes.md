@@ -1449,6 +1449,27 @@ with the diode change, no mismatch, speed 1):
 The threshold at slow moved by one step of the bench's 0.31 mV resolution,
 7 % of its distance from the tap, and nothing else moved by more than 2 %.
 
+## The drawn slice in the converter
+
+The documents described the fifth drawing by its threshold in the threshold
+fixture, whose other 14 slices are stand-ins with the schematic's line
+loads, and said nothing of a converter built from it. With every slice drawn
+(the drawn-slice runs of the previous section) the converter fails to
+convert at slow (SNDR 7.75 dB, 10 LSB of code error) and misses SNDR and the
+code error at typical (18.95 dB, 2 LSB). Kickback reads 2.96 and 3.39 mV at
+typical and fast, and at slow the kickback bench finds no P1E edge, because
+p1eh never rises above VDD there. Power is 5.40 and 1.42 mW.
+
+The extraction of one slice carries 766 fF of wire, 44.2 fF of it on p1eh,
+40.4 fF on p1b, 44.3 fF on strobe and 107 fF on VCM (sums of the wire
+capacitors on each net in the cells.spice of those runs). Over 15 slices
+p1eh carries 0.66 pF of wire where the schematic's top level has 127 fF, so
+at slow the clamp boost no longer lifts it above VDD. That leaves the NMOS
+clamps at most 0.38 V of gate drive at VCM, where the schematic's line gives
+them about 0.8 V. The drawn slices also couple onto the lines that all
+slices share, and their switched wire costs power. README, datasheet and
+signoff/pending now say that the drawn slice is not yet usable.
+
 ## Model characterisation at slow, speed 1
 
 The clean-clone CI run at commit 4493b8c met every row except dnl, inl and
