@@ -26,7 +26,7 @@ or 40 MS/s at a quarter of the preamplifier current.
 The table follows the datasheet (doc/datasheet.md), which also gives the
 ports, the effective sampling delay at each speed, the model's characterised
 figures and the plots. Every figure comes from one clean-clone CI run (Run
-CI: `bash .ci/run` at commit 7de304c on 8 cores, which ends in `signoff run`
+CI: `bash .ci/run` at commit ce9d83b on 8 cores, which ends in `signoff run`
 on each configuration). "Schematic" means the hand-written netlists with
 junction areas and estimated wire loads at the drawn 42.2 um pitch, "model"
 the real-number model with parameters from the schematic's own slice benches,
@@ -40,25 +40,25 @@ power rows (signoff/pending). "slow" is ss, 1.08 V, -20 C and "fast" is ff,
 
 | Row | Condition | typical | slow | fast | Limit | From |
 |---|---|---|---|---|---|---|
-| threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 1.09 mV | 1.43 mV | 1.34 mV | at most 3.0 mV | schematic |
+| threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 1.12 mV | 1.45 mV | 1.37 mV | at most 3.0 mV | schematic |
 | threshold_sigma | same, speed 0 | 0.79 mV | 0.69 mV | 1.04 mV | at most 3.0 mV | schematic |
-| threshold_sigma_stretch | the same runs | 1.09 / 0.79 mV | 1.43 / 0.69 mV | 1.34 / 1.04 mV | at most 1.5 mV (stretch) | schematic |
-| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.70 ns | 1.05 ns | 0.54 ns | at most 1.5 ns | schematic |
-| decision_time | same, speed 0 | 0.69 ns | 1.03 ns | 0.53 ns | at most 1.5 ns | schematic |
-| preamp_gain | preamp bench, Cc and the latch as load, speed 1 | 8.01 | 9.12 | 6.66 | at least 6 V/V | schematic |
-| preamp_gain | same, speed 0 | 9.89 | 11.06 | 8.55 | at least 6 V/V | schematic |
-| preamp_gain_low_supply (own row) | ff, 1.08 V, 85 C; speed 1, speed 0 | | | 6.52 / 7.59 | at least 6 V/V | schematic |
-| device_voltage (own row) | devvolt bench, largest Vgs, Vgd or Vds of any MOS, taps 1 and 15, both speeds, VIN at both rails | | | 1.574 V | at most 1.65 V | schematic |
-| kickback | kickback bench, tap error before the reference sampling edge, VIN rail to rail, 160 MS/s | 0.93 mV | 1.49 mV | 0.33 mV | at most 2.0 mV | schematic |
+| threshold_sigma_stretch | the same runs | 1.12 / 0.79 mV | 1.45 / 0.69 mV | 1.37 / 1.04 mV | at most 1.5 mV (stretch) | schematic |
+| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.70 ns | 1.06 ns | 0.54 ns | at most 1.5 ns | schematic |
+| decision_time | same, speed 0 | 0.69 ns | 1.03 ns | 0.54 ns | at most 1.5 ns | schematic |
+| preamp_gain | preamp bench, Cc and the latch as load, speed 1 | 7.88 | 9.00 | 6.52 | at least 6 V/V | schematic |
+| preamp_gain | same, speed 0 | 9.80 | 11.00 | 8.44 | at least 6 V/V | schematic |
+| preamp_gain_low_supply (own row) | ff, 1.08 V, 85 C; speed 1, speed 0 | | | 6.43 / 7.53 | at least 6 V/V | schematic |
+| device_voltage (own row) | devvolt bench, largest Vgs, Vgd or Vds of any MOS, taps 1 and 15, both speeds, VIN at both rails | | | 1.573 V | at most 1.65 V | schematic |
+| kickback | kickback bench, tap error before the reference sampling edge, VIN rail to rail, 160 MS/s | 0.93 mV | 1.46 mV | 0.33 mV | at most 2.0 mV | schematic |
 | function_typical, function | converter bench, largest code error over 128 conversions of a -0.5 dBFS sine at 61/128 of 160 MHz | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | schematic |
-| sndr | the same records | 25.78 dB | 26.16 dB | 25.82 dB | at least 23.5 dB | schematic |
+| sndr | the same records | 25.75 dB | 26.16 dB | 25.76 dB | at least 23.5 dB | schematic |
 | sndr_250_stretch | the same at 250 MS/s | 26.03 dB | | | at least 23.5 dB (stretch) | schematic |
-| power_160 | power bench, all supplies and references, 160 MS/s | 3.952 mW | | | at most 4.0 mW | schematic |
-| power_40 | power bench, 40 MS/s | 1.042 mW | | | at most 1.2 mW | schematic |
+| power_160 | power bench, all supplies and references, THERM and DCLK loaded by the encoder's inputs, 160 MS/s | 3.933 mW | | | at most 4.0 mW | schematic |
+| power_40 | power bench, 40 MS/s | 1.036 mW | | | at most 1.2 mW | schematic |
 | dnl | linearity bench, clocked ramp of 256 conversions an LSB, speed 1 / speed 0 | 0.013 / 0.014 LSB | 0.013 / 0.017 LSB | 0.016 / 0.019 LSB | at most 0.5 LSB | model |
 | inl | the same ramps, endpoint fit, speed 1 / speed 0 | 0.012 / 0.021 LSB | 0.031 / 0.014 LSB | 0.014 / 0.030 LSB | at most 0.5 LSB | model |
 | yield | yield bench, 1000 draws, no missing code and INL at most 0.5 LSB, speed 1 / speed 0 | | 100 / 100 % | | at least 99 % | model |
-| model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.203 dB | | | at most 1.0 dB | model and schematic |
+| model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.176 dB | | | at most 1.0 dB | model and schematic |
 | encoder_bench | Verilator bench around the model: every code, 240 single bubbles, reset | 0 failures | | | 0 | logic |
 | encoder_reset | Icarus reset test, THERM at X, Z or toggling | 0 unknown bits | | | 0 | logic |
 | encoder_setup_slack | flow bench, 4.0 ns DCLK, worst of the slow and fast Liberty with a 5 % derate | 0.98 ns | | | at least 0 | routed |

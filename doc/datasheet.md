@@ -49,7 +49,7 @@ about 0.7 ns more than at 160 MS/s.
 
 | Speed | typical | slow | fast | Run |
 |---|---|---|---|---|
-| 160 MS/s (SPEED = 1) | -0.01 ns | +0.21 ns | -0.13 ns | Run CI |
+| 160 MS/s (SPEED = 1) | -0.01 ns | +0.22 ns | -0.13 ns | Run CI |
 | 40 MS/s (SPEED = 0) | -0.81 ns | -0.69 ns | -0.79 ns | Run C40, before the P1E clamp change |
 
 Each figure is the middle of the delays with the fewest squared code errors.
@@ -82,25 +82,25 @@ an extracted layout (open items below).
 
 | Row | Condition | typical | slow | fast | Limit | From |
 |---|---|---|---|---|---|---|
-| threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 1.09 mV | 1.43 mV | 1.34 mV | at most 3.0 mV | schematic |
+| threshold_sigma | threshold bench, slice 8 with its tap, 30 mismatch samples, speed 1 | 1.12 mV | 1.45 mV | 1.37 mV | at most 3.0 mV | schematic |
 | threshold_sigma | same, speed 0 | 0.79 mV | 0.69 mV | 1.04 mV | at most 3.0 mV | schematic |
-| threshold_sigma_stretch | the same runs | 1.09 / 0.79 mV | 1.43 / 0.69 mV | 1.34 / 1.04 mV | at most 1.5 mV (stretch) | schematic |
-| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.70 ns | 1.05 ns | 0.54 ns | at most 1.5 ns | schematic |
-| decision_time | same, speed 0 | 0.69 ns | 1.03 ns | 0.53 ns | at most 1.5 ns | schematic |
-| preamp_gain | preamp bench, Cc and the latch as load, speed 1 | 8.01 | 9.12 | 6.66 | at least 6 V/V | schematic |
-| preamp_gain | same, speed 0 | 9.89 | 11.06 | 8.55 | at least 6 V/V | schematic |
-| preamp_gain_low_supply (own row) | ff, 1.08 V, 85 C; speed 1, speed 0 | | | 6.52 / 7.59 | at least 6 V/V | schematic |
-| device_voltage (own row) | devvolt bench, largest Vgs, Vgd or Vds of any MOS, taps 1 and 15, both speeds, VIN at both rails | | | 1.574 V | at most 1.65 V | schematic |
-| kickback | kickback bench, tap error before the reference sampling edge, VIN rail to rail, 160 MS/s | 0.93 mV | 1.49 mV | 0.33 mV | at most 2.0 mV | schematic |
+| threshold_sigma_stretch | the same runs | 1.12 / 0.79 mV | 1.45 / 0.69 mV | 1.37 / 1.04 mV | at most 1.5 mV (stretch) | schematic |
+| decision_time | decision bench, STROBE to THERM at 90 % for 1 mV at VIN, speed 1 | 0.70 ns | 1.06 ns | 0.54 ns | at most 1.5 ns | schematic |
+| decision_time | same, speed 0 | 0.69 ns | 1.03 ns | 0.54 ns | at most 1.5 ns | schematic |
+| preamp_gain | preamp bench, Cc and the latch as load, speed 1 | 7.88 | 9.00 | 6.52 | at least 6 V/V | schematic |
+| preamp_gain | same, speed 0 | 9.80 | 11.00 | 8.44 | at least 6 V/V | schematic |
+| preamp_gain_low_supply (own row) | ff, 1.08 V, 85 C; speed 1, speed 0 | | | 6.43 / 7.53 | at least 6 V/V | schematic |
+| device_voltage (own row) | devvolt bench, largest Vgs, Vgd or Vds of any MOS, taps 1 and 15, both speeds, VIN at both rails | | | 1.573 V | at most 1.65 V | schematic |
+| kickback | kickback bench, tap error before the reference sampling edge, VIN rail to rail, 160 MS/s | 0.93 mV | 1.46 mV | 0.33 mV | at most 2.0 mV | schematic |
 | function_typical, function | converter bench, largest code error over 128 conversions of a -0.5 dBFS sine at 61/128 of 160 MHz | 1 LSB | 1 LSB | 1 LSB | at most 1 LSB | schematic |
-| sndr | the same records | 25.78 dB | 26.16 dB | 25.82 dB | at least 23.5 dB | schematic |
+| sndr | the same records | 25.75 dB | 26.16 dB | 25.76 dB | at least 23.5 dB | schematic |
 | sndr_250_stretch | the same at 250 MS/s | 26.03 dB | | | at least 23.5 dB (stretch) | schematic |
-| power_160 | power bench, all supplies and references, 160 MS/s | 3.952 mW | | | at most 4.0 mW | schematic |
-| power_40 | power bench, 40 MS/s | 1.042 mW | | | at most 1.2 mW | schematic |
+| power_160 | power bench, all supplies and references, THERM and DCLK loaded by the encoder's inputs, 160 MS/s | 3.933 mW | | | at most 4.0 mW | schematic |
+| power_40 | power bench, 40 MS/s | 1.036 mW | | | at most 1.2 mW | schematic |
 | dnl | linearity bench, clocked ramp of 256 conversions an LSB, speed 1 / speed 0 | 0.013 / 0.014 LSB | 0.013 / 0.017 LSB | 0.016 / 0.019 LSB | at most 0.5 LSB | model |
 | inl | the same ramps, endpoint fit, speed 1 / speed 0 | 0.012 / 0.021 LSB | 0.031 / 0.014 LSB | 0.014 / 0.030 LSB | at most 0.5 LSB | model |
 | yield | yield bench, 1000 draws, no missing code and INL at most 0.5 LSB, speed 1 / speed 0 | | 100 / 100 % | | at least 99 % | model |
-| model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.203 dB | | | at most 1.0 dB | model and schematic |
+| model_agreement | agreement bench, model against the converter on the same 128 input samples, 160 MS/s | 0.176 dB | | | at most 1.0 dB | model and schematic |
 | encoder_bench | Verilator bench around the model: every code, 240 single bubbles, reset | 0 failures | | | 0 | logic |
 | encoder_reset | Icarus reset test, THERM at X, Z or toggling | 0 unknown bits | | | 0 | logic |
 | encoder_setup_slack | flow bench, 4.0 ns DCLK, worst of the slow and fast Liberty with a 5 % derate | 0.98 ns | | | at least 0 | routed |
@@ -109,17 +109,17 @@ an extracted layout (open items below).
 
 The model benches print more than their row. At the worst draw of the yield
 bench INL is 0.32 LSB (speed 1) and 0.14 LSB (speed 0). The agreement bench
-gives 25.78 dB on transistors and 25.58 dB from the model, with 13 of 128
+gives 25.75 dB on transistors and 25.58 dB from the model, with 14 of 128
 codes different. The encoder's slacks are those of the slow corner for setup
 (0.98 ns; 1.59 ns at fast) and of the fast corner for hold (0.10 ns; 0.26 ns
 at slow).
 
 Runs:
 
-- Run CI: a clean-clone `bash .ci/run` with an empty HOME at commit 7de304c on 8 cores, 2026-12-26 (report in build/signoff/caurex), SIGNOFF PASS for signoff/caurex.toml and signoff/slice.toml.
+- Run CI: a clean-clone `bash .ci/run` with an empty HOME at commit ce9d83b on 8 cores, 2026-12-27 (report in build/signoff/caurex), SIGNOFF PASS for signoff/caurex.toml and signoff/slice.toml.
 - Run C40: `make converter40` (`signoff sim signoff/caurex.toml converter --at speed=0 --at fclk_mhz=40` at each corner), schematic, at commit e44961c, 2026-12-25, before the P1E clamp change; not run again since. It also gave SNDR 26.10, 25.87 and 25.94 dB and a largest code error of 1 LSB at typical, slow and fast at 40 MS/s.
 - Run M: the memory runs of `make budget` (`signoff sim design/budget.toml memory --schematic` at taps 1, 8 and 15, both speeds, each corner), on the netlists of commit ba95fe8, 2026-12-26, before the tap string went to 2.6 kohm; the same runs at slow, speed 1 on the final netlists give 1.14 mV at tap 15 again.
-- Run D: `signoff sim design/budget.toml overdrive --corner typical --at speed=1 --at overdrive=0.0003,0.001,0.003,0.01,0.03`, schematic, on the netlists of commit 7de304c, 2026-12-26 (`make datasheet` on the clean clone of Run CI).
+- Run D: `signoff sim design/budget.toml overdrive --corner typical --at speed=1 --at overdrive=0.0003,0.001,0.003,0.01,0.03`, schematic, on the netlists of commit ce9d83b, 2026-12-27 (`make datasheet` on the clean clone of Run CI).
 
 ## Model
 
@@ -148,16 +148,16 @@ not a measured figure.
 | offset at taps 1, 8, 15, speed 1 | -0.47, -0.46, -0.47 mV | -1.40, +0.48, +0.47 mV | -0.78, -1.09, -1.09 mV |
 | offset at taps 1, 8, 15, speed 0 | -0.46, -1.06, -1.09 mV | -0.15, -0.43, -0.46 mV | -0.78, -1.68, -1.71 mV |
 | decision time at 1 mV, tap 8 | 0.70 / 0.70 ns | 1.05 / 1.04 ns | 0.53 / 0.54 ns |
-| latch time constant tau | 38 / 42 ps | 70 / 75 ps | 29 / 30 ps |
+| latch time constant tau | 38 / 42 ps | 71 / 76 ps | 29 / 30 ps |
 | input-referred noise estimate | 0.45 / 0.40 mV rms | 0.40 / 0.36 mV rms | 0.50 / 0.45 mV rms |
 | largest memory term at taps 1, 8, 15 (Run M) | 0.08 / 0.06 mV | 1.14 / 0.08 mV | 0.06 / 0.04 mV |
 
 The steady searches resolve 0.3 mV. Run M resolves the memory term to 0.03
 mV; the agreement bench, at typical and speed 1, resolves it to 0.19 mV and
 found 0.09 mV at each characterised tap. The yield bench adds mismatch from
-20 seeded transistor runs of slice 8 with its tap (offset sigma 1.55 mV at
-speed 1 and 0.80 mV at speed 0) and 20 seeded runs of the ladder (0.34 % a
-segment), and draws 1000 converters from them.
+20 seeded transistor runs of slice 8 with its tap (offset sigma 1.60 mV at
+speed 1 and 0.79 mV at speed 0) and 20 seeded runs of the ladder (0.41 and
+0.44 % a segment), and draws 1000 converters from them.
 
 ## Encoder
 

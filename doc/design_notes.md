@@ -1384,9 +1384,12 @@ of their own that is not counted (benches/encoder_load.inc). With that load
 the circuit of commit 895e5e7 gives 3.993 mW at 160 MS/s and 1.052 mW at
 40 MS/s (power bench, typical, schematic, `signoff sim` at commit 6384079),
 against 3.952 and 1.042 mW with the outputs open. The bench counts the power
-that enters the pins. Counted as the sources deliver it, with the
-references' 20 ohm and the whole 10 uA of IBIAS from VDD, the same run is
-about 0.022 mW higher, over the 4 mW limit.
+that enters the pins. A 132-conversion run of the same deck with the
+converter bench's sine (61/128 of the clock, -0.5 dBFS; design run, typical,
+schematic) gives 3.994 mW over conversions 36 to 132 at the pins, and
+4.017 mW counted as the sources deliver it, with the references' 20 ohm and
+the whole 10 uA of IBIAS from VDD, over the 4 mW limit. With the fix below
+the same runs give 3.934 and 3.957 mW.
 
 The bench's 16 conversions (conversions 4 to 20 of a 7/16 sine) stand for
 the settled circuit. A 100-conversion run of the same deck gave 3.9951 mW in
@@ -1444,6 +1447,7 @@ with the diode change, no mismatch, speed 1):
 | kickback bench, typical / fast (at slow p1eh never rises above VDD and the bench finds no edge) | 3.00 / 3.39 mV | 2.96 / 3.39 mV |
 | converter bench, SNDR at slow / typical / fast | 7.74 / 18.96 / 25.95 dB | 7.75 / 18.95 / 25.95 dB |
 | converter bench, largest code error at slow / typical / fast | 10 / 2 / 1 LSB | 10 / 2 / 1 LSB |
+| converter bench at 250 MS/s, typical, SNDR and largest code error | 8.59 dB, 9 LSB | 8.53 dB, 9 LSB |
 | power bench, 160 / 40 MS/s | 5.461 / 1.433 mW | 5.401 / 1.417 mW |
 
 The threshold at slow moved by one step of the bench's 0.31 mV resolution,
@@ -1469,6 +1473,17 @@ clamps at most 0.38 V of gate drive at VCM, where the schematic's line gives
 them about 0.8 V. The drawn slices also couple onto the lines that all
 slices share, and their switched wire costs power. README, datasheet and
 signoff/pending now say that the drawn slice is not yet usable.
+
+## CI time with the encoder as load
+
+The clean-clone `bash .ci/run` at commit ce9d83b (8 cores, empty HOME) ended
+in SIGNOFF PASS for both configurations and took 73.0 min and 330 CPU
+minutes (19652 s user, 127 s system). The spec check of signoff/caurex.toml
+took 3686 s and its faults 577 s. For its first 40 minutes two 132-conversion
+power runs and one drawn-slice converter run of this session shared the
+machine, so the run was not measured alone, and how much of the rise over
+the 269 CPU minutes at 7de304c comes from the sharing was not measured. The
+power deck carries 34 MOS devices more than before (the encoder's inputs).
 
 ## Model characterisation at slow, speed 1
 
